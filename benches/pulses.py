@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Anode pulse widths of a simulated frame, as figures of the column benches."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 40e-6
+LSB_TIME = FULL_SCALE / 256
+PIXEL_TOLERANCE = 0.02 * FULL_SCALE
+
+# Row codes of the column bench, row 0 first. Full-scale steps both ways come first (0 to 255
+# and 255 to 0), then the rows alternate between the halves of the DAC tree.
+COLUMN_CODES = [0, 255, 0, 254, 1, 224, 32, 192, 64, 160, 96, 240, 16, 128, 127, 200]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) < 2 or header[0] != "time":
+        raise MeasurementError(f"{path}: the first line must name time and the vectors")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name.lower(): data[:, column] for column, name in enumerate(header) if column}
+
+
+def crossings(time, voltage, threshold):
+    """Times of the rising and falling crossings of threshold, interpolated."""
+    above = voltage > threshold
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    rises, falls = [], []
+    for index in changes:
+        fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        (rises if above[index + 1] else falls).append(moment)
+    return rises, falls
+
+
+def pulses(time, voltage, threshold):
+    """Widths of the complete high pulses; a pulse still high at the end has no width."""
+    rises, falls = crossings(time, voltage, threshold)
+    widths = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            widths.append(later[0] - rise)
+        else:
+            widths.append(float("inf"))
+    if falls and (not rises or falls[0] < rises[0]):
+        raise MeasurementError("anode was high before the frame started")
+    return widths
+
+
+def ideal_width(code):
+    return max(code - 0.5, 0.0) * LSB_TIME
+
+
+def pixel_ok(code, widths):
+    if code == 0:
+        return len(widths) == 0 or (len(widths) == 1 and widths[0] <= PIXEL_TOLERANCE)
+    return len(widths) == 1 and abs(widths[0] - ideal_width(code)) <= PIXEL_TOLERANCE
+
+
+def inl_pct(codes, widths):
+    """Worst distance from the line through codes 1 and 255, in % of full scale."""
+    single = {}
+    for code, pixel_widths in zip(codes, widths):
+        if code >= 1 and len(pixel_widths) == 1 and np.isfinite(pixel_widths[0]):
+            single.setdefault(code, pixel_widths[0])
+    if 1 not in single or 255 not in single:
+        raise MeasurementError("codes 1 and 255 need one complete pulse each for the INL line")
+    slope = (single[255] - single[1]) / 254
+    worst = max(abs(width - (single[1] + slope * (code - 1))) for code, width in single.items())
+    return 100 * worst / FULL_SCALE
+
+
+def column_figures(time, signals, codes, vdd):
+    widths = []
+    for row in range(len(codes)):
+        name = f"v(anode{row})"
+        if name not in signals:
+            raise MeasurementError(f"no vector {name}")
+        widths.append(pulses(time, signals[name], vdd / 2))
+    figures = {
+        "pixels_ok": sum(pixel_ok(code, pixel) for code, pixel in zip(codes, widths)),
+        "pw_inl_pct": inl_pct(codes, widths),
+    }
+    errors = [abs(pixel[0] - ideal_width(code)) for code, pixel in zip(codes, widths)
+              if code >= 1 and len(pixel) == 1 and np.isfinite(pixel[0])]
+    if errors:
+        figures["worst_error_pct"] = 100 * max(errors) / FULL_SCALE
+    return figures, widths
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] != "column":
+        print("usage: pulses.py column", file=sys.stderr)
+        return 2
+    run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        time, signals = read_waveforms(run_folder / "anodes.txt")
+        figures, widths = column_figures(time, signals, COLUMN_CODES, vdd)
+    except MeasurementError as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return 1
+    for row, (code, pixel) in enumerate(zip(COLUMN_CODES, widths)):
+        shown = ", ".join(f"{width * 1e6:.3f} us" for width in pixel) or "no pulse"
+        print(f"row {row} code {code}: {shown} (ideal {ideal_width(code) * 1e6:.3f} us)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Test-mode bench: size two pixels' coupling capacitors as outliers, then run one test frame."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pulses
+
+ROOT = Path(__file__).resolve().parents[1]
+FULL_SCALE = pulses.FULL_SCALE
+TEST_CODE = 128
+OUTLIER_ROW = 5
+NEAR_ROW = 10
+OUTLIER_TARGET_PCT = 10.5
+NEAR_TARGET_PCT = 3.5
+FLAG_LIMIT_PCT = 10.0
+PASS_LIMIT_PCT = 4.0
+TRIM_TOLERANCE_PCT = 0.1
+TRIM_RUNS = 4
+BENCH_LOAD = "0.3p"
+FRAME_START = 200.5e-9
+FRAME_LENGTH = 60e-6
+
+# cap_cmim of side s um: 1.5 fF/um2 of area and 0.04 fF/um of edge
+MIM_AREA_FF = 1.5
+MIM_EDGE_FF = 0.04
+MIM_MIN_SIDE = 1.14
+
+
+class BenchError(Exception):
+    pass
+
+
+def mim_ff(side):
+    return MIM_AREA_FF * side * side + MIM_EDGE_FF * 4 * side
+
+
+def mim_side(capacitance_ff):
+    # inverse of mim_ff for a square plate
+    a, b = MIM_AREA_FF, 4 * MIM_EDGE_FF
+    return (-b + math.sqrt(b * b + 4 * a * capacitance_ff)) / (2 * a)
+
+
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def coupling_side(pixel_text):
+    match = re.search(r"^X\S*\s+P\s+X\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", pixel_text, re.M | re.I)
+    if not match:
+        raise BenchError("no cap_cmim from P to X in the pixel")
+    width, length = float(match.group(1)), float(match.group(2))
+    if abs(width - length) > 1e-9:
+        raise BenchError("the coupling capacitor is not square")
+    return width
+
+
+def pixel_variant(pixel_text, name, side):
+    """The pixel with its coupling capacitor drawn side x side um, as subcircuit name."""
+    renamed = re.sub(r"^\.subckt\s+pixel\b", f".subckt {name}", pixel_text, count=1, flags=re.M | re.I)
+    resized, count = re.subn(r"^(X\S*\s+P\s+X\s+cap_cmim\s+)w=[\d.]+u\s+l=[\d.]+u",
+                             rf"\g<1>w={side:.3f}u l={side:.3f}u", renamed, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError("the coupling capacitor could not be resized")
+    return resized
+
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / model}" for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error|simulation\(s\) aborted|timestep too small",
+                                           result.stdout + result.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
+    return result.stdout
+
+
+def measured(output, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise BenchError(f"no {name} in the simulation output")
+    return float(match.group(1))
+
+
+def one_pixel_width(folder, header, netlist, variant, cell, run_name):
+    deck = f"""one pixel at code {TEST_CODE}, cell {cell}
+.include {header}
+.include {netlist}
+{variant}
+.include benches/parts/frame.spice
+.param vdata={{0.8 + {TEST_CODE} * 4.6875m}}
+V_vdd vdd 0 {{vdd}}
+X_pixel data ramp sense kick wr wrb sel selb az azb em emb anode vdd 0 {cell}
+C_anode anode 0 {BENCH_LOAD}
+C_sense sense 0 100f
+V_half half 0 {{vdd/2}}
+.control
+set num_threads=1
+save v(anode) v(half)
+tran 10n 59u
+meas tran t_on when v(anode)=v(half) rise=1
+meas tran t_off when v(anode)=v(half) fall=1
+let width = t_off - t_on
+print width
+.endc
+.end
+"""
+    return measured(run_deck(folder, run_name, deck), "width")
+
+
+def trim(folder, header, netlist, pixel_text):
+    """Coupling-capacitor sides that put a pixel's edge the target share of FS early."""
+    nominal_side = coupling_side(pixel_text)
+    nominal = one_pixel_width(folder, header, netlist, "", "pixel", "trim_nominal")
+    kick_ff = mim_ff(MIM_MIN_SIDE)
+    inverse_nominal = 1 / mim_ff(nominal_side)
+    sides, offsets = {}, {}
+    for label, target in (("outlier", OUTLIER_TARGET_PCT), ("near", NEAR_TARGET_PCT)):
+        # the pedestal law 1.2 V x Ck/Cc' gives the first guess, then secant steps in 1/Cc'
+        slope = kick_ff
+        offset = None
+        for attempt in range(TRIM_RUNS):
+            inverse = inverse_nominal + target / 100 / slope
+            side = round(mim_side(1 / inverse), 3)
+            cell = f"pixel_{label}"
+            variant = pixel_variant(pixel_text, cell, side)
+            width = one_pixel_width(folder, header, netlist, variant, cell, f"trim_{label}_{attempt}")
+            offset = 100 * (nominal - width) / FULL_SCALE
+            if abs(offset - target) <= TRIM_TOLERANCE_PCT:
+                break
+            actual_inverse = 1 / mim_ff(side)
+            if offset <= 0:
+                raise BenchError(f"a smaller coupling capacitor did not move the {label} pixel early")
+            slope = (offset / 100) / (actual_inverse - inverse_nominal)
+        sides[label], offsets[label] = side, offset
+    return sides, offsets
+
+
+def test_column(folder, root, sides, pixel_text):
+    array_text = (root / "spice" / "pixel_array.spice").read_text().replace("\n+", " ")
+    for row, label in ((OUTLIER_ROW, "outlier"), (NEAR_ROW, "near")):
+        pattern = rf"^(X\S*\s[^\n]*\bWR{row}\b[^\n]*\s)pixel\s*$"
+        array_text, count = re.subn(pattern, rf"\g<1>pixel_{label}", array_text, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"no single pixel instance on row {row} in the pixel array")
+    (folder / "pixel_array_test.spice").write_text(array_text)
+    top = (root / "spice" / "tamcolumn.spice").read_text()
+    top = top.replace(".include spice/pixel_array.spice", f".include {folder / 'pixel_array_test.spice'}")
+    if "pixel_array_test" not in top:
+        raise BenchError("the top level does not include the pixel array")
+    (folder / "tamcolumn_test.spice").write_text(top)
+    variants = "\n".join(pixel_variant(pixel_text, f"pixel_{label}", side) for label, side in sides.items())
+
+    rows = 16
+    anodes = " ".join(f"anode{row}" for row in range(rows))
+    flags = " ".join(f"flags{row}" for row in range(rows))
+    loads = "\n".join(f"C_load{row} anode{row} 0 {BENCH_LOAD}" for row in range(rows))
+    saved = " ".join(f"v(anode{row})" for row in range(rows))
+    end = FRAME_START + FRAME_LENGTH
+    deck = f"""whole column, one test frame with two resized pixels
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{variants}
+.include {folder / 'tamcolumn_test.spice'}
+.include benches/parts/column_bench.spice
+.model tam_sequencer d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'tamseq_cosim.vvp'}"]
+.option reltol=1e-3
+VTEST test_source 0 {{vddl}}
+RTEST test_source test 50
+VDATA data 0 0
+XDUT vdd vddl 0 vrefh vrefl ramp_in ibias clk rst_n frame test data data data data data data data data
++ {anodes}
++ {flags} done tamcolumn
+{loads}
+.control
+set num_threads=1
+save v(power) v(done) {saved} {' '.join(f'v(flags{row})' for row in range(rows))}
+tran 5n {end:.6g}
+meas tran power_average avg v(power) from={FRAME_START:.6g} to={end:.6g}
+let column_uw = power_average*1e6
+print column_uw
+let done_level = v(done)[length(v(done)) - 1]
+print done_level
+"""
+    for row in range(rows):
+        deck += f"let flag{row} = v(flags{row})[length(v(flags{row})) - 1]\nprint flag{row}\n"
+    deck += f"""set wr_singlescale
+set wr_vecnames
+wrdata anodes.txt {saved}
+.endc
+.end
+"""
+    output = run_deck(folder, "test_frame", deck)
+    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+    if measured(output, "done_level") < vddl / 2:
+        raise BenchError("DONE never rose, so the scans did not finish")
+    flagged = [measured(output, f"flag{row}") > vddl / 2 for row in range(rows)]
+    time, signals = pulses.read_waveforms(folder / "anodes.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    widths = []
+    for row in range(rows):
+        pixel = pulses.pulses(time, signals[f"v(anode{row})"], vdd / 2)
+        if len(pixel) != 1 or not math.isfinite(pixel[0]):
+            raise BenchError(f"row {row} gave {len(pixel)} pulses in the test frame")
+        widths.append(pixel[0])
+    return widths, flagged, measured(output, "column_uw")
+
+
+def offsets_pct(widths, reference_rows):
+    reference = sorted(widths[row] for row in reference_rows)
+    middle = len(reference) // 2
+    median = reference[middle] if len(reference) % 2 else (reference[middle - 1] + reference[middle]) / 2
+    return [100 * (median - width) / FULL_SCALE for width in widths]
+
+
+def misflagged(offsets, flagged):
+    """Pixels 10% FS or more off left unflagged, plus pixels within 4% FS flagged."""
+    missed = sum(1 for offset, flag in zip(offsets, flagged) if abs(offset) >= FLAG_LIMIT_PCT and not flag)
+    false = sum(1 for offset, flag in zip(offsets, flagged) if abs(offset) <= PASS_LIMIT_PCT and flag)
+    return missed + false
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    spiceinit(folder)
+    try:
+        pixel_text = subcircuit(Path(netlist).read_text(), "pixel")
+        sides, trim_offsets = trim(folder, header, netlist, pixel_text)
+        widths, flagged, power = test_column(folder, ROOT, sides, pixel_text)
+    except (BenchError, pulses.MeasurementError) as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        return 1
+    nominal_rows = [row for row in range(len(widths)) if row not in (OUTLIER_ROW, NEAR_ROW)]
+    offsets = offsets_pct(widths, nominal_rows)
+    for row, (width, offset, flag) in enumerate(zip(widths, offsets, flagged)):
+        print(f"row {row}: {width * 1e6:.3f} us, {offset:+.2f} % FS, {'flagged' if flag else 'passed'}")
+    print(f"outlier_side_um = {sides['outlier']:.3f}")
+    print(f"near_side_um = {sides['near']:.3f}")
+    print(f"trim_outlier_pct = {trim_offsets['outlier']:.4f}")
+    print(f"trim_near_pct = {trim_offsets['near']:.4f}")
+    print(f"misflagged = {misflagged(offsets, flagged)}")
+    print(f"outlier_off_pct = {offsets[OUTLIER_ROW]:.4f}")
+    print(f"near_off_pct = {offsets[NEAR_ROW]:.4f}")
+    print(f"column_uw = {power:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

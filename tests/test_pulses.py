@@ -1,0 +1,109 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pulses  # noqa: E402
+
+VDD = 3.3
+
+
+def trapezoid(time, start, width, edge=2e-9, high=VDD):
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - start - width) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def write_frame(path, widths, step=5e-9, stop=45e-6, start=1e-6):
+    time = np.arange(0, stop, step)
+    columns = [time] + [trapezoid(time, start, width) for width in widths]
+    names = ["time"] + [f"v(anode{row})" for row in range(len(widths))]
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_width():
+    time = np.arange(0, 30e-6, 10e-9)
+    voltage = trapezoid(time, 2e-6, 19.921875e-6, edge=20e-9)
+    assert pulses.pulses(time, voltage, VDD / 2) == pytest.approx([19.921875e-6], abs=1e-10)
+
+
+def test_low_pulse_is_not_a_high_pulse():
+    time = np.arange(0, 30e-6, 10e-9)
+    voltage = VDD - trapezoid(time, 2e-6, 10e-6)
+    with pytest.raises(pulses.MeasurementError):
+        pulses.pulses(time, voltage, VDD / 2)
+
+
+def test_two_pulses_are_counted():
+    time = np.arange(0, 30e-6, 10e-9)
+    voltage = trapezoid(time, 2e-6, 3e-6) + trapezoid(time, 10e-6, 4e-6)
+    assert pulses.pulses(time, voltage, VDD / 2) == pytest.approx([3e-6, 4e-6], abs=1e-10)
+    assert not pulses.pixel_ok(32, [3e-6, 4e-6])
+
+
+def test_ideal_width_law():
+    assert pulses.ideal_width(128) == pytest.approx(127.5 * 156.25e-9)
+    assert pulses.ideal_width(1) == pytest.approx(78.125e-9)
+    assert pulses.ideal_width(0) == 0
+
+
+def test_pixel_tolerance_edges():
+    ideal = pulses.ideal_width(128)
+    assert pulses.pixel_ok(128, [ideal + 0.79e-6])
+    assert not pulses.pixel_ok(128, [ideal + 0.81e-6])
+    assert not pulses.pixel_ok(128, [ideal * 2])
+    assert not pulses.pixel_ok(128, [])
+    assert pulses.pixel_ok(0, [])
+    assert not pulses.pixel_ok(0, [5e-6])
+
+
+@pytest.mark.parametrize("order", [(127, 200), (200, 127)])
+def test_inl_takes_the_worst_in_either_order(order):
+    codes = [1, 255, *order]
+    widths = {code: pulses.ideal_width(code) for code in codes}
+    widths[order[0]] += 0.2e-6
+    widths[order[1]] -= 0.6e-6
+    inl = pulses.inl_pct(codes, [[widths[code]] for code in codes])
+    assert inl == pytest.approx(100 * 0.6e-6 / 40e-6, rel=1e-6)
+
+
+def test_inl_needs_its_end_codes():
+    with pytest.raises(pulses.MeasurementError):
+        pulses.inl_pct([1, 128], [[1e-7], [2e-5]])
+
+
+def test_column_frame_from_file(tmp_path):
+    widths = [pulses.ideal_width(code) for code in pulses.COLUMN_CODES]
+    widths[5] += 1.2e-6
+    frame = tmp_path / "anodes.txt"
+    write_frame(frame, [width if width > 0 else 1e-12 for width in widths])
+    time, signals = pulses.read_waveforms(frame)
+    figures, _ = pulses.column_figures(time, signals, pulses.COLUMN_CODES, VDD)
+    assert figures["pixels_ok"] == 15
+    assert figures["worst_error_pct"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pulses.MeasurementError):
+        pulses.read_waveforms(tmp_path / "anodes.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    frame = tmp_path / "anodes.txt"
+    frame.write_text("time v(anode0)\n0 0\n1e-9 banana\n")
+    with pytest.raises(pulses.MeasurementError):
+        pulses.read_waveforms(frame)
+    frame.write_text("time v(anode0)\n0 0\n1e-9\n")
+    with pytest.raises(pulses.MeasurementError):
+        pulses.read_waveforms(frame)
+
+
+def test_missing_anode_fails(tmp_path):
+    frame = tmp_path / "anodes.txt"
+    write_frame(frame, [1e-6] * 3)
+    time, signals = pulses.read_waveforms(frame)
+    with pytest.raises(pulses.MeasurementError):
+        pulses.column_figures(time, signals, pulses.COLUMN_CODES, VDD)

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import testmode  # noqa: E402
+
+PIXEL = """.subckt pixel DATA RAMP SENSE KICK WR WRB SEL SELB AZ AZB EM EMB ANODE VDD VSS
+XC_c P X cap_cmim w=6u l=6u m=1
+XC_k KICK X cap_cmim w=1.14u l=1.14u m=1
+XM_in Y X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+.ends
+"""
+
+
+def test_mim_side_inverts_mim_capacitance():
+    assert testmode.mim_ff(6) == pytest.approx(54.96)
+    assert testmode.mim_side(testmode.mim_ff(3.25)) == pytest.approx(3.25)
+    assert testmode.mim_side(2 * testmode.mim_ff(4)) != pytest.approx(8)
+
+
+def test_variant_resizes_only_the_coupling_capacitor():
+    variant = testmode.pixel_variant(PIXEL, "pixel_outlier", 3.1)
+    assert variant.startswith(".subckt pixel_outlier ")
+    assert "XC_c P X cap_cmim w=3.100u l=3.100u" in variant
+    assert "XC_k KICK X cap_cmim w=1.14u l=1.14u" in variant
+    assert testmode.coupling_side(PIXEL) == 6
+
+
+def test_missing_coupling_capacitor_fails():
+    broken = PIXEL.replace("XC_c P X", "XC_c P Z")
+    with pytest.raises(testmode.BenchError):
+        testmode.coupling_side(broken)
+    with pytest.raises(testmode.BenchError):
+        testmode.pixel_variant(broken, "pixel_near", 4)
+
+
+def test_subcircuit_is_found_or_fails():
+    netlist = "* cells\n" + PIXEL + ".subckt other A\n.ends\n"
+    assert testmode.subcircuit(netlist, "pixel").startswith(".subckt pixel ")
+    with pytest.raises(testmode.BenchError):
+        testmode.subcircuit(netlist, "lshv")
+
+
+def test_offsets_are_early_positive_against_the_median():
+    widths = [20e-6] * 14 + [15.8e-6, 18.6e-6]
+    offsets = testmode.offsets_pct(widths, range(14))
+    assert offsets[14] == pytest.approx(10.5)
+    assert offsets[15] == pytest.approx(3.5)
+    assert offsets[0] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("order", [(10.5, 3.5), (3.5, 10.5)])
+def test_misflagged_counts_both_kinds_in_either_order(order):
+    offsets = [0.0] * 14 + list(order)
+    right = [False] * 14 + [value >= 10 for value in order]
+    assert testmode.misflagged(offsets, right) == 0
+    wrong = [False] * 14 + [value < 10 for value in order]
+    assert testmode.misflagged(offsets, wrong) == 2
+    one_false = [True] + right[1:]
+    assert testmode.misflagged(offsets, one_false) == 1

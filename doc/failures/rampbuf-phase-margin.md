@@ -1,0 +1,3 @@
+# rampbuf phase margin with a 2 pF ramp line
+
+The first cut of rampbuf had a 10 kohm rppd in series with its 2 pF Miller capacitor and gave 49.4 deg at tt and 47.3 deg at fast with the heavy ramp line (wire plus 16 coupling capacitors). The resistor was close to 1/gm of the output NMOS (about 13.5 kohm), so the compensation zero sat far out and the second pole, near twice the unity-gain frequency, set the margin. We raised the resistor to 20.7 kohm (w=0.5u, l=40u), which puts a left-half-plane zero near 5 MHz and gives 66 deg at fast, 72 deg at tt and 76 deg at slow. Cutting the output stage from 9 uA to 7 uA to meet the 18 uA target was also tried and brought fast back down to 55 deg, so the stage stays at 9 uA.
