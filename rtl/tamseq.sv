@@ -103,7 +103,29 @@ module tamseq #(
     assign scan_index = early_scan ? ROW_BITS'(cycle - CYCLE_BITS'(EARLY_SCAN))
                                    : ROW_BITS'(cycle - CYCLE_BITS'(LATE_SCAN));
 
-    // registered row, emission and select lines
+    // next row, emission and select lines
+    logic [ROWS-1:0] wr_next;
+    logic [ROWS-1:0] sel_next;
+    logic            az_next;
+
+    always_comb begin
+        wr_next = '0;
+        az_next = 1'b0;
+        if (start) begin
+            wr_next[0] = 1'b1;
+            az_next    = 1'b1;
+        end else if (next_row) begin
+            wr_next[row + 1'b1] = 1'b1;
+            az_next             = 1'b1;
+        end else if (writing && sub != SUB_BITS'(ROW_CYCLES - 1)) begin
+            wr_next[row] = (sub < SUB_BITS'(WR_CYCLES - 1));
+            az_next      = (sub < SUB_BITS'(AZ_CYCLES - 1));
+        end
+
+        sel_next = '0;
+        if (early_scan || late_scan) sel_next[scan_index] = 1'b1;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code          <= '0;
@@ -115,28 +137,11 @@ module tamseq #(
         end else begin
             if (start) code <= test ? TEST_CODE : data;
             else if (next_row) code <= test_frame ? TEST_CODE : data;
-
-            wr  <= '0;
-            az  <= 1'b0;
-            if (start) begin
-                wr[0] <= 1'b1;
-                az    <= 1'b1;
-            end else if (writing) begin
-                if (next_row) begin
-                    wr[row + 1'b1] <= 1'b1;
-                    az             <= 1'b1;
-                end else if (sub != SUB_BITS'(ROW_CYCLES - 1)) begin
-                    wr[row] <= (sub < SUB_BITS'(WR_CYCLES - 1));
-                    az      <= (sub < SUB_BITS'(AZ_CYCLES - 1));
-                end
-            end
-
-            em <= running && !start && (cycle >= CYCLE_BITS'(EM_START - 1))
-                  && (cycle < CYCLE_BITS'(EM_STOP - 1));
-
-            sel <= '0;
-            if (early_scan || late_scan) sel[scan_index] <= 1'b1;
-
+            wr            <= wr_next;
+            az            <= az_next;
+            sel           <= sel_next;
+            em            <= running && !start && (cycle >= CYCLE_BITS'(EM_START - 1))
+                             && (cycle < CYCLE_BITS'(EM_STOP - 1));
             strobe_enable <= (running && !start) ? test_frame : (start && test);
         end
     end

@@ -10,8 +10,31 @@ module tamseq_cosim (
     output logic [27:0] misc_out
 );
 
+    // d_cosim cannot take back an input that Icarus has seen when ngspice rejects a time step,
+    // so a retried clock edge would count twice. We pass on a clock edge only if the last one
+    // of the same direction came at least 15 ns earlier (the period is 40 ns).
+    localparam realtime MIN_EDGE_GAP = 15.0;
+
+    logic    clk = 1'b0;
+    realtime last_rise = -1.0e9;
+    realtime last_fall = -1.0e9;
+
+    always @(posedge pins_in[0]) begin
+        if (!clk && $realtime - last_rise >= MIN_EDGE_GAP) begin
+            clk = 1'b1;
+            last_rise = $realtime;
+        end
+    end
+
+    always @(negedge pins_in[0]) begin
+        if (clk && $realtime - last_rise >= MIN_EDGE_GAP / 2 && $realtime - last_fall >= MIN_EDGE_GAP) begin
+            clk = 1'b0;
+            last_fall = $realtime;
+        end
+    end
+
     tamseq sequencer (
-        .clk     (pins_in[0]),
+        .clk     (clk),
         .rst_n   (pins_in[1]),
         .frame   (pins_in[2]),
         .test    (pins_in[3]),

@@ -1,0 +1,76 @@
+# tamcolumn datasheet
+
+tamcolumn drives one column of sixteen tandem-OLED pixels with pulse-width modulation. Each pixel turns the code written during its row into an anode pulse of up to 40 us, timed by a shared ramp, and a test mode reads every pixel's edge back through a clocked comparator before the OLED stack is deposited.
+
+Every figure on this page comes from ngspice on the schematic netlists (no block is drawn yet), and names the bench that made it. The results table in the README holds the sign-off figures of the last CI run.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+| --- | --- | --- | --- |
+| VDD | supply | 3.0 to 3.6 V | drive supply of every analog block, pixels and row lines |
+| VDDL | supply | 1.08 to 1.32 V | sequencer logic and the low side of the level shifters |
+| VSS | supply | 0 V | ground |
+| VREFH, VREFL | input | 2.0 V, 0.8 V | ends of the data DAC's string and the two levels of the KICK line |
+| IBIAS | input | 5 uA into the pin | bias of both buffers, mirrored 1:1 to each |
+| RAMP_IN | input | 0.756 V to 1.986 V | emission ramp from the bench, 30 mV/us |
+| CLK | input | VDDL | 25 MHz bench clock |
+| RST_N | input | VDDL | asynchronous reset of the sequencer, active low |
+| FRAME | input | VDDL | a rising edge starts a 60 us frame |
+| TEST | input | VDDL | high at the frame start for a backplane test frame |
+| DATA[7:0] | input | VDDL | code of the row being written, taken at the row start |
+| ANODE[15:0] | output | 0 to VDD | pixel anodes, one per row |
+| FLAGS[15:0] | output | VDDL | test result per pixel, valid while DONE is high |
+| DONE | output | VDDL | high once the late scan of a test frame has been read |
+
+## Frame timing
+
+A frame starts at the first rising CLK edge that sees FRAME high. Times below count from that edge, and one clock cycle is 40 ns.
+
+| Time | Event |
+| --- | --- |
+| k us, k = 0 to 15 | DATA is taken and WR[k] and AZ rise |
+| k us + 880 ns | AZ falls, so the pixel's storage node is isolated |
+| k us + 920 ns | WR[k] falls and the pixel's coupling capacitor moves to the ramp line |
+| 17 us | EM rises and KICK steps from VREFL to VREFH, and the bench starts the ramp |
+| 58 us | EM falls and KICK returns to VREFL |
+| 60 us | earliest next FRAME |
+
+The bench holds the ramp at 0.8 V + 2.34 mV - 46.55 mV = 0.7558 V until EM rises. The 46.55 mV is the pixel's kick pedestal, 1.2 V x Ck/Cc with Ck = 2.13 fF and Cc = 54.96 fF. Code k gives a data voltage of 0.8 V + k x 4.6875 mV and an ideal pulse of (k - 0.5) x 156.25 ns, or none for code 0.
+
+## Test mode
+
+With TEST high at the frame start, every row is written with code 128, so every edge is due 19.92 us after EM. Two scans then step SEL across the pixels, one pixel a clock, and strobe the comparator in the second half of each cycle. The early scan is centred 2.8 us before the due edge and flags a pixel whose anode is already low, and the late scan is centred 2.8 us after it and flags a pixel still high. The thresholds of the sixteen pixels lie within 7 +- 0.8% FS of the due edge.
+
+## Blocks
+
+| Block | Design | Current at typical |
+| --- | --- | --- |
+| pixel | auto-zeroed self-biased inverter (0.3/7 um PMOS, 0.3/10 um NMOS), 6 x 6 um MIM coupling capacitor, 1.14 x 1.14 um kick capacitor, EM-set clear latch and output inverter | 1.0 uA trip current |
+| dac8 | 256 rppd units of 1 x 3.6 um (about 1 kohm), NMOS tree on the lower half, PMOS tree in an n-well on VREFH on the upper half, transmission gates at the root | 4.7 uA string current |
+| colbuf | folded cascode in unity gain, PMOS pair 50/1 um with ng=5 in its own n-well, 77.7 dB loop gain, 7.8 MHz unity gain | 20 uA plus its 5 uA bias |
+| rampbuf | two-stage Miller in unity gain, PMOS pair 100/2 um with ng=10, 20.7 kohm rppd and 2 pF MIM compensation | 14.7 uA plus its 5 uA bias |
+| biasgen | NMOS diode for IBIAS, PMOS mirror to both buffers | 15 uA in all |
+| sensecomp | StrongARM latch against VDD/2 from a 2 Mohm rppd divider, own clock shifter, NAND hold latch, output shifted down to VDDL | 19 uW clocked every cycle |
+| lshv | cross-coupled level shifter with complementary outputs, thin-oxide input inverter | no static current |
+
+## Block figures
+
+Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER` on the schematic.
+
+| Figure | Bench | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| Anode drop from VDD at 100 nA (V) | anode_drive | 0.0012 | 0.0016 | 0.0010 |
+| First-pulse error after power-up (% FS) | startup | 0.028 | 0.0001 | 0.004 |
+| Column buffer offset sigma, 30 samples (mV) | colbuf_offset | 1.37 | 1.35 | 1.39 |
+| Column buffer phase margin (deg) | colbuf_ac | 79.1 | 79.8 | 78.4 |
+| Column buffer following span, 0.8 to 2.0 V (mV) | colbuf_follow | 0.037 | 0.033 | 0.045 |
+| Data step settling, 0 to 255 and back (ns) | colbuf_settle | 263 | 288 | 238 |
+| Ramp buffer phase margin (deg) | rampbuf_ac | 71.5 | 76.2 | 66.1 |
+| Ramp buffer following span (mV) | rampbuf_follow | 0.010 | 0.009 | 0.011 |
+| Ramp buffer tracking lag at 30 mV/us (mV) | rampbuf_follow | 1.40 | 1.46 | 1.39 |
+| Comparator decision time (ns) | sensecomp_tran | 1.33 | 1.91 | 1.09 |
+| Level shifter delay, worst edge (ns) | lshv_tran | 1.05 | 1.39 | 0.89 |
+| Pixel pulse error at code 128, one pixel (% FS) | pixel_tran | 0.49 | 0.54 | 0.42 |
+
+The pixel's systematic error stays between 0.40 and 0.62% FS over the crossings of process, supply and temperature that were run on pixel_tran (sf, fs, ff at 3.0 V and 70 C with either passive corner, ss at 3.0 V and 70 C). dac8's INL from dac8_inl is under 0.02 LSB at every corner, and 0.11 to 0.23 LSB over six mismatch seeds.
