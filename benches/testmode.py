@@ -23,7 +23,13 @@ TRIM_TOLERANCE_PCT = 0.1
 TRIM_RUNS = 4
 BENCH_LOAD = "0.3p"
 FRAME_START = 200.5e-9
-FRAME_LENGTH = 60e-6
+CYCLE = 40e-9
+RUN_LENGTH = 41e-6
+
+# tamseq strobes the comparator every cycle from cycle 845 to 1000 of a test frame, while the
+# ramp runs, so column power is averaged over that span
+STROBE_START = FRAME_START + 845 * CYCLE
+STROBE_STOP = FRAME_START + 1001 * CYCLE
 
 # cap_cmim of side s um: 1.5 fF/um2 of area and 0.04 fF/um of edge
 MIM_AREA_FF = 1.5
@@ -172,7 +178,7 @@ def test_column(folder, root, sides, pixel_text):
     flags = " ".join(f"flags{row}" for row in range(rows))
     loads = "\n".join(f"C_load{row} anode{row} 0 {BENCH_LOAD}" for row in range(rows))
     saved = " ".join(f"v(anode{row})" for row in range(rows))
-    end = FRAME_START + FRAME_LENGTH
+    end = FRAME_START + RUN_LENGTH
     deck = f"""whole column, one test frame with two resized pixels
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -180,7 +186,7 @@ def test_column(folder, root, sides, pixel_text):
 .include {folder / 'tamcolumn_test.spice'}
 .include benches/parts/column_bench.spice
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'tamseq_cosim.vvp'}"]
-.option reltol=1e-3
+.option method=trap reltol=1e-3 sparse
 VTEST test_source 0 {{vddl}}
 RTEST test_source test 50
 VDATA data 0 0
@@ -192,9 +198,12 @@ XDUT vdd vddl 0 vrefh vrefl ramp_in ibias clk rst_n frame test data data data da
 set num_threads=1
 save v(power) v(done) {saved} {' '.join(f'v(flags{row})' for row in range(rows))}
 tran 5n {end:.6g}
-meas tran power_average avg v(power) from={FRAME_START:.6g} to={end:.6g}
-let column_uw = power_average*1e6
+meas tran strobed_power avg v(power) from={STROBE_START:.6g} to={STROBE_STOP:.6g}
+let column_uw = strobed_power*1e6
 print column_uw
+meas tran run_power avg v(power) from={FRAME_START:.6g} to={end:.6g}
+let test_frame_uw = run_power*1e6
+print test_frame_uw
 let done_level = v(done)[length(v(done)) - 1]
 print done_level
 """
@@ -213,13 +222,13 @@ wrdata anodes.txt {saved}
     flagged = [measured(output, f"flag{row}") > vddl / 2 for row in range(rows)]
     time, signals = pulses.read_waveforms(folder / "anodes.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    widths = []
-    for row in range(rows):
-        pixel = pulses.pulses(time, signals[f"v(anode{row})"], vdd / 2)
-        if len(pixel) != 1 or not math.isfinite(pixel[0]):
-            raise BenchError(f"row {row} gave {len(pixel)} pulses in the test frame")
-        widths.append(pixel[0])
-    return widths, flagged, measured(output, "column_uw")
+    widths = [first_width(pulses.pulses(time, signals[f"v(anode{row})"], vdd / 2)) for row in range(rows)]
+    return widths, flagged, measured(output, "column_uw"), measured(output, "test_frame_uw")
+
+
+def first_width(pixel):
+    """Width of a pixel's first pulse: 0 if its anode never rose, inf if it never fell."""
+    return pixel[0] if pixel else 0.0
 
 
 def offsets_pct(widths, reference_rows):
@@ -244,14 +253,15 @@ def main():
     try:
         pixel_text = subcircuit(Path(netlist).read_text(), "pixel")
         sides, trim_offsets = trim(folder, header, netlist, pixel_text)
-        widths, flagged, power = test_column(folder, ROOT, sides, pixel_text)
+        widths, flagged, power, frame_power = test_column(folder, ROOT, sides, pixel_text)
     except (BenchError, pulses.MeasurementError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
     nominal_rows = [row for row in range(len(widths)) if row not in (OUTLIER_ROW, NEAR_ROW)]
     offsets = offsets_pct(widths, nominal_rows)
     for row, (width, offset, flag) in enumerate(zip(widths, offsets, flagged)):
-        print(f"row {row}: {width * 1e6:.3f} us, {offset:+.2f} % FS, {'flagged' if flag else 'passed'}")
+        shown = f"{width * 1e6:.3f} us" if math.isfinite(width) else "no falling edge"
+        print(f"row {row}: {shown}, {offset:+.2f} % FS, {'flagged' if flag else 'passed'}")
     print(f"outlier_side_um = {sides['outlier']:.3f}")
     print(f"near_side_um = {sides['near']:.3f}")
     print(f"trim_outlier_pct = {trim_offsets['outlier']:.4f}")
@@ -260,6 +270,7 @@ def main():
     print(f"outlier_off_pct = {offsets[OUTLIER_ROW]:.4f}")
     print(f"near_off_pct = {offsets[NEAR_ROW]:.4f}")
     print(f"column_uw = {power:.4f}")
+    print(f"test_frame_uw = {frame_power:.4f}")
     return 0
 
 

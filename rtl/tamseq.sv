@@ -4,7 +4,8 @@
 // EM high from cycle 425 to 1449. With TEST high at the frame start every row gets code 128,
 // and two scans step SEL across the pixels during emission, strobing the sense comparator
 // once a pixel to flag edges that come too early (low in the early scan) or too late (high
-// in the late scan). DONE rises when the late scan has been read.
+// in the late scan). The comparator is clocked every cycle from the first scan to the end of
+// the last, and DONE rises when the late scan has been read.
 
 `timescale 1ns / 1ps
 
@@ -142,13 +143,14 @@ module tamseq #(
             sel           <= sel_next;
             em            <= running && !start && (cycle >= CYCLE_BITS'(EM_START - 1))
                              && (cycle < CYCLE_BITS'(EM_STOP - 1));
-            strobe_enable <= (running && !start) ? test_frame : (start && test);
+            strobe_enable <= running && !start && test_frame && (cycle >= CYCLE_BITS'(EARLY_SCAN))
+                             && (cycle < CYCLE_BITS'(LATE_SCAN + ROWS));
         end
     end
 
-    // Strobe in the second half of each cycle of a test frame: the enable only changes while
-    // clk is high, so the gated clock has no glitch, and the comparator has settled by the
-    // next rising edge, where its decision is read.
+    // Strobe in the second half of each cycle from the first to the last scanned pixel of a
+    // test frame: the enable only changes while clk is high, so the gated clock has no glitch,
+    // and the comparator has settled by the next rising edge, where its decision is read.
     assign cmp_clk = strobe_enable && !clk;
 
     // flag read-back, one cycle behind the select

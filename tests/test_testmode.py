@@ -60,3 +60,14 @@ def test_misflagged_counts_both_kinds_in_either_order(order):
     assert testmode.misflagged(offsets, wrong) == 2
     one_false = [True] + right[1:]
     assert testmode.misflagged(offsets, one_false) == 1
+
+
+def test_pixels_without_an_edge_count_as_far_off():
+    assert testmode.first_width([]) == 0.0
+    assert testmode.first_width([float("inf")]) == float("inf")
+    assert testmode.first_width([3e-6, 1e-6]) == 3e-6
+    widths = [20e-6] * 14 + [float("inf"), 0.0]
+    offsets = testmode.offsets_pct(widths, range(14))
+    assert offsets[14] == float("-inf")
+    assert offsets[15] == pytest.approx(50.0)
+    assert testmode.misflagged(offsets, [False] * 16) == 2

@@ -29,7 +29,10 @@ R_p1 inner middle {rp1}
 
 * loop 2
 V_bi2 middle bulk_anode {vbi2}
-B_bulk bulk_anode CATHODE I={kbulk} * pow(max(v(bulk_anode, CATHODE), 0), {mbulk})
+* The bulk law is written on a smooth maximum of V and 0 (1 mV wide), because a hard max() leaves
+* the unit with no conductance once a Newton step takes V below 0, and the whole-column frame then
+* stopped with "timestep too small". At the off point (0.19 V) the change is about 1e-5 relative.
+B_bulk bulk_anode CATHODE I={kbulk} * pow(0.5 * (v(bulk_anode, CATHODE) + sqrt(v(bulk_anode, CATHODE) * v(bulk_anode, CATHODE) + 1e-6)), {mbulk})
 R_p2 middle CATHODE {rp2}
 
 * The fit holds at room temperature only, so the diode stays at 27 C at every corner.
