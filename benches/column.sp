@@ -5,9 +5,9 @@ tamcolumn whole column, one normal frame with OLED loads
 .include benches/parts/oled.spice
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tamseq_cosim.vvp"]
 
-* A whole-column frame runs with SPARSE, the trapezoidal method and reltol 1e-3. With KLU, anode
-* edges stopped the run with "timestep too small" at one corner or another, whatever the method.
-.option method=trap reltol=1e-3 sparse
+* A whole-column frame runs with the trapezoidal method at reltol 1e-3. With gear, or at reltol
+* 1e-4, anode edges stopped the run with "timestep too small" at one corner or another.
+.option method=trap reltol=1e-3
 
 VTEST test 0 0
 

@@ -186,7 +186,7 @@ def test_column(folder, root, sides, pixel_text):
 .include {folder / 'tamcolumn_test.spice'}
 .include benches/parts/column_bench.spice
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'tamseq_cosim.vvp'}"]
-.option method=trap reltol=1e-3 sparse
+.option method=trap reltol=1e-3
 VTEST test_source 0 {{vddl}}
 RTEST test_source test 50
 VDATA data 0 0
