@@ -105,21 +105,27 @@ def measured(output, name):
 
 
 def one_pixel_width(folder, header, netlist, variant, cell, run_name):
-    deck = f"""one pixel at code {TEST_CODE}, cell {cell}
+    deck = f"""one pixel of the column at code {TEST_CODE}, cell {cell}
 .include {header}
 .include {netlist}
 {variant}
-.include benches/parts/frame.spice
-.param vdata={{0.8 + {TEST_CODE} * 4.6875m}}
-V_vdd vdd 0 {{vdd}}
-X_pixel data ramp sense kick wr wrb sel selb az azb em emb anode vdd 0 {cell}
+.include benches/parts/supplies.spice
+.include benches/parts/row0.spice
+X_bias ibias nbias_data nbias_ramp vdd 0 biasgen
+V_data data_source 0 {{0.8 + {TEST_CODE} * 4.6875m}}
+R_data data_source data_in 50
+X_colbuf data_in data nbias_data vdd 0 colbuf
+X_rampbuf ramp_in ramp nbias_ramp vdd 0 rampbuf
+X_data_line data 0 cap_cmim w=8u l=8u
+X_ramp_line ramp 0 cap_cmim w=11u l=11u
+X_sense_line sense 0 cap_cmim w=5u l=5u
+X_pixel data ramp sense kick wr wrb 0 vdd az azb em emb anode vdd 0 {cell}
 C_anode anode 0 {BENCH_LOAD}
-C_sense sense 0 100f
 V_half half 0 {{vdd/2}}
 .control
 set num_threads=1
 save v(anode) v(half)
-tran 10n 59u
+tran 20n {FRAME_START + 58.7e-6:.6g}
 meas tran t_on when v(anode)=v(half) rise=1
 meas tran t_off when v(anode)=v(half) fall=1
 let width = t_off - t_on
