@@ -30,7 +30,40 @@ The datasheet is doc/datasheet.md. doc/design_review.rst keeps the review of the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was printed by one clean-clone run of `.ci/run` (`signoff run signoff/tamcolumn.toml`, SIGNOFF OPEN) on commit "Trim deck on the column's row drivers, kick driver and buffers", with this machine's 8 cores. It took 29 minutes of wall time. Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none from the extracted layout or the model.
+
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| pw_inl, pulse-width INL (% FS) | at most 1.5 | 0.204 | 0.120 | no figure | open: the fast frame stops at 54.6 us |
+| pw_sigma, mid-code sigma, 30 samples (% FS) | at most 3 | 0.183 | | | met |
+| pw_sigma_stretch (% FS) | at most 1.5 | 0.183 | | | met (stretch) |
+| colbuf_offset, sigma of 30 samples (mV) | at most 6 | 1.37 | | | met |
+| anode_high, drop at 100 nA (V) | at most 0.2 | | 0.0016 | | met |
+| testmode_flags, misflagged pixels | 0 | 0 | 0 | 0 | met |
+| testmode_outlier (% FS) | 10 to 11 | 10.65 | 10.71 | 10.63 | met |
+| testmode_near (% FS) | 3 to 4 | 3.59 | 3.57 | 3.51 | met |
+| column_power (uW) | at most 500 | 272.5 | | | met |
+| model_agreement (% FS) | at most 1 | | | | open: the model is not built yet |
+| function_typ, pixels within 2% FS | 16 | 16 | | | met |
+| function, pixels within 2% FS | 16 | 16 | 16 | no figure | open: the fast frame stops at 54.6 us |
+| colbuf_stability, phase margin (deg) | at least 50 | 79.1 | 79.8 | 78.4 | met |
+| rampbuf_stability, phase margin (deg) | at least 50 | 71.5 | 76.2 | 66.1 | met |
+| pixel_startup, first-pulse error (% FS) | at most 0.5 | 0.028 | 0.0001 | 0.022 | met |
+| logic_bench, logic_reset | 0 | | | | open: not built yet |
+| flow_setup, flow_hold, flow_route | | | | | open: not built yet |
+| colbuf_range, following span (mV), project row | at most 1 | 0.037 | 0.033 | 0.045 | met |
+| rampbuf_range, following span (mV), project row | at most 1 | 0.010 | 0.009 | 0.011 | met |
+| colbuf_settling, 0 to 255 and back (ns), project row | at most 600 | 263 | 288 | 238 | met |
+
+column_power is the average supply power from the bench over the span in which the test frame strobes the comparator every cycle while the ramp runs (cycles 845 to 1000 of the frame). The whole simulated test frame, row writes included, averages 212 uW at tt. The sequencer runs in Icarus, so its own power is not in either figure. A normal frame with OLED loads draws 208 uW at tt.
+
+The column bench of the same run gave these widths at tt, against the ideal (k - 0.5) x 156.25 ns:
+
+![Anodes of one frame at tt](doc/column_anodes_tt.png)
+
+Every pulse at tt and slow lies 0.07 to 0.15 us (0.2 to 0.4% FS) above its ideal width, which is the pixel's systematic error of trip lag and injection. Code 0 gives a 0.17 us pulse, because EM sets the anode before the slow first inverter has pulled Y low, and this is inside the 2% FS window.
+
+The items still open are listed in signoff/pending, which `make test` prints after the run. The largest is numerical: at the fast corner the whole-column frame stops with "timestep too small" at 54.6 us, on an anode edge (doc/failures/column-timestep.md).
 
 ## Running it
 

@@ -54,14 +54,30 @@ With TEST high at the frame start, every row is written with code 128, so every 
 | sensecomp | StrongARM latch against VDD/2 from a 2 Mohm rppd divider, own clock shifter, NAND hold latch, output shifted down to VDDL | 19 uW clocked every cycle |
 | lshv | cross-coupled level shifter with complementary outputs, thin-oxide input inverter | no static current |
 
+## Column figures
+
+These come from the clean-clone CI run that the README's results table quotes, on the schematic.
+
+| Figure | Bench | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| Pixels within 2% FS of the ideal width, of 16 | column | 16 | 16 | frame stops at 54.6 us |
+| Pulse-width INL (% FS) | column | 0.204 | 0.120 | |
+| Worst pulse error (% FS) | column | 0.375 | 0.565 | |
+| Pulse-width sigma at code 128, 30 samples (% FS) | pixel_mc | 0.183 | | |
+| Test-mode misflagged pixels | testmode | 0 | 0 | 0 |
+| Outlier and near pixel offsets (% FS) | testmode | 10.65, 3.59 | 10.71, 3.57 | 10.63, 3.51 |
+| Coupling capacitor side of the outlier and near pixels (um) | testmode | 3.166, 4.396 | 3.139, 4.378 | 3.214, 4.459 |
+| Power while strobing, ramp running (uW) | testmode | 272.5 | 212.0 | 387.6 |
+| Power of a normal frame with OLED loads (uW) | column | 208.1 | | |
+
 ## Block figures
 
-Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER` on the schematic.
+Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER`, or by ngspice on a copy of its deck, on the schematic while the blocks were designed. The CI run repeated each bench that a row reads at the corners that the row names (anode_drive at slow, colbuf_offset at tt, the others at all three) and printed the same values to the digits shown. The decision time, shifter delay and pixel_tran figures were not repeated there.
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | Anode drop from VDD at 100 nA (V) | anode_drive | 0.0012 | 0.0016 | 0.0010 |
-| First-pulse error after power-up (% FS) | startup | 0.028 | 0.0001 | 0.004 |
+| First-pulse error after power-up (% FS) | startup | 0.028 | 0.0001 | 0.022 |
 | Column buffer offset sigma, 30 samples (mV) | colbuf_offset | 1.37 | 1.35 | 1.39 |
 | Column buffer phase margin (deg) | colbuf_ac | 79.1 | 79.8 | 78.4 |
 | Column buffer following span, 0.8 to 2.0 V (mV) | colbuf_follow | 0.037 | 0.033 | 0.045 |
