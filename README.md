@@ -92,7 +92,7 @@ Every bench is a plain ngspice deck under benches/, or a Python command bench th
 | Bench | Holds | Figures |
 | --- | --- | --- |
 | column | whole column, one normal frame, OLED loads | pixels_ok, pw_inl_pct (measured by benches/pulses.py) |
-| testmode | trim of two pixels' Cc on a one-pixel deck, then one test frame of the whole column with 0.3 pF loads | misflagged, outlier_off_pct, near_off_pct, column_uw |
+| testmode | trim of two pixels' Cc on a one-pixel deck with the column's row driver, kick driver and buffers, then one test frame of the whole column with 0.3 pF loads | misflagged, outlier_off_pct, near_off_pct, column_uw |
 | pixel_mc | dac8 at code 128, colbuf, rampbuf, biasgen, one pixel and its row driver | pw_mid_pct, 30 mismatch samples |
 | anode_drive | one pixel sourcing 100 nA | vdrop_v |
 | startup | one pixel, two frames from X at 0 V and at VDD | first_pulse_err_pct |
