@@ -61,7 +61,7 @@ The column bench of the same run gave these widths at tt, against the ideal (k -
 
 ![Anodes of one frame at tt](doc/column_anodes_tt.png)
 
-Every pulse at tt and slow lies 0.07 to 0.15 us (0.2 to 0.4% FS) above its ideal width, which is the pixel's systematic error of trip lag and injection. Code 0 gives a 0.17 us pulse, because EM sets the anode before the slow first inverter has pulled Y low, and this is inside the 2% FS window.
+Every pulse lies above its ideal width, by 0.07 to 0.15 us (0.2 to 0.4% FS) at tt and 0.18 to 0.23 us (0.4 to 0.6% FS) at slow, which is the pixel's systematic error of trip lag and injection. Code 0 gives a 0.17 us pulse, because EM sets the anode before the slow first inverter has pulled Y low, and this is inside the 2% FS window.
 
 The items still open are listed in signoff/pending, which `make test` prints after the run. The largest is numerical: at the fast corner the whole-column frame stops with "timestep too small" at 54.6 us, on an anode edge (doc/failures/column-timestep.md).
 
