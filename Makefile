@@ -12,13 +12,17 @@ CONFIG := signoff/tamcolumn.toml
 CELLS := pixel dac8 colbuf rampbuf biasgen sensecomp lshv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+# the Python that has KLayout's module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+ANALOG := signoff/pixel_array.toml
 
 # a failed xschem run must not leave a netlist that make takes as current
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl generated test unit sim-% clean
+.PHONY: all netlists rtl generated layout plots test unit sim-% crossings clean
 
-all: netlists rtl generated
+all: netlists rtl generated layout
 	signoff sim $(CONFIG) column --corner tt
 	$(PYTHON) scripts/plot_anodes.py build/signoff/tamcolumn.sim.column/spec/column/tt/anodes.txt build/column_anodes.png
 
@@ -28,20 +32,40 @@ build/xschem/dac8.spice: xschem/dac8.sch
 
 rtl: build/rtl/tamseq_cosim.vvp
 
+layout: build/layout/pixel.gds build/layout/pixel_array.gds
+
+build/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/pixel.log 2>&1 || { cat build/layout/pixel.log; exit 1; }
+	@test -s $@ || { cat build/layout/pixel.log; echo "magic wrote no $@"; exit 1; }
+
+build/layout/pixel_array.gds: layout/pixel_array.tcl build/layout/pixel.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/pixel_array.log 2>&1 || { cat build/layout/pixel_array.log; exit 1; }
+	@test -s $@ || { cat build/layout/pixel_array.log; echo "magic wrote no $@"; exit 1; }
+
+# the layout pictures of the README and the datasheet, committed
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel.gds pixel doc/pixel_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel_array.gds pixel_array doc/pixel_array_layout.png
+
 build/rtl/tamseq_cosim.vvp: rtl/tamseq_cosim.sv rtl/tamseq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-generated: spice/tamcolumn.spice benches/parts/column_data.spice xschem/dac8.sch
-
-xschem/dac8.sch: scripts/gen_dac8.py
-	$(PYTHON) $<
+generated: spice/tamcolumn.spice benches/parts/column_data.spice benches/parts/black_data.spice \
+  benches/parts/timing.spice
 
 spice/tamcolumn.spice: scripts/gen_tamcolumn.py
 	$(PYTHON) $< $@
 
-benches/parts/column_data.spice: benches/gen_column_data.py benches/pulses.py
+benches/parts/column_data.spice: benches/gen_column_data.py benches/pulses.py benches/timing.py rtl/tamseq.sv
 	cd benches && $(PYTHON) gen_column_data.py parts/column_data.spice
+
+benches/parts/black_data.spice: benches/gen_column_data.py benches/pulses.py benches/timing.py rtl/tamseq.sv
+	cd benches && $(PYTHON) gen_column_data.py parts/black_data.spice black
+
+benches/parts/timing.spice: benches/timing.py rtl/tamseq.sv
+	$(PYTHON) $< $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -53,12 +77,17 @@ build/xschem/%.spice: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q tests
 
-sim-%: netlists rtl generated
+sim-%: netlists rtl generated layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-test: netlists rtl generated unit
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"; cat signoff/pending
+# Both configurations run whole, and a failed first run must not hide the second one's report.
+test: netlists rtl generated layout unit
+	status=0; signoff run $(ANALOG) || status=1; signoff run $(CONFIG) || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Every block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: netlists generated layout
+	signoff run crossings/tamcolumn_crossings.toml
 
 clean:
 	rm -rf build

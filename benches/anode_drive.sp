@@ -6,7 +6,7 @@ anode high level while sourcing 100 nA
 .param vdata={vrefl + 255 * lsb}
 
 V_vdd vdd 0 {vdd}
-X_pixel data ramp sense kick wr wrb sel selb az azb em emb anode vdd 0 pixel
+X_pixel data ramp sense kick wr wrb sel selb az azb em armb anode vdd 0 pixel
 
 * loads
 I_load anode 0 100n

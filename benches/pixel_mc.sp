@@ -17,11 +17,15 @@ X_ramp_line ramp 0 cap_cmim w=11u l=11u
 X_sense_line sense 0 cap_cmim w=5u l=5u
 
 * pixel under test with its OLED stack
-X_pixel data ramp sense kick wr wrb 0 vdd az azb em emb anode vdd 0 pixel
+X_pixel data ramp sense kick wr wrb 0 vdd az azb em armb anode vdd 0 pixel
 X_oled anode cathode oled
 VCATHODE cathode 0 -5
 
 V_half half 0 {vdd/2}
+
+* same integration as the column bench: one of 30 samples stopped at the trip on the
+* configuration's options
+.include benches/parts/trip_options.spice
 
 .control
 set num_threads=1

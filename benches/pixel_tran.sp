@@ -7,7 +7,7 @@ pixel pulse widths at codes 1, 128 and 255
 .param vdata={vrefl + code * lsb}
 
 V_vdd vdd 0 {vdd}
-X_pixel data ramp sense kick wr wrb sel selb az azb em emb anode vdd 0 pixel
+X_pixel data ramp sense kick wr wrb sel selb az azb em armb anode vdd 0 pixel
 
 * loads
 X_oled anode cathode oled

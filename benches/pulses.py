@@ -11,9 +11,17 @@ FULL_SCALE = 40e-6
 LSB_TIME = FULL_SCALE / 256
 PIXEL_TOLERANCE = 0.02 * FULL_SCALE
 
+# A code-0 anode counts as black while it stays below a tenth of VDD, well short of the
+# OLED's turn-on
+BLACK_SHARE = 0.1
+
 # Row codes of the column bench, row 0 first. Full-scale steps both ways come first (0 to 255
 # and 255 to 0), then the rows alternate between the halves of the DAC tree.
 COLUMN_CODES = [0, 255, 0, 254, 1, 224, 32, 192, 64, 160, 96, 240, 16, 128, 127, 200]
+
+# Row codes of the black-level bench: fourteen black rows, the most charge that the black write
+# returns to the ramp line, around the two shortest lit codes
+BLACK_CODES = [0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 2, 0, 0, 0]
 
 
 class MeasurementError(Exception):
@@ -99,16 +107,34 @@ def inl_pct(codes, widths):
     return 100 * worst / FULL_SCALE
 
 
-def column_figures(time, signals, codes, vdd):
-    widths = []
-    for row in range(len(codes)):
+def black_figures(codes, peaks, vdd):
+    """Code-0 pixels whose anode stayed dark, and the highest code-0 anode in volts."""
+    dark = [peak for code, peak in zip(codes, peaks) if code == 0]
+    if not dark:
+        raise MeasurementError("no code-0 row for the black level")
+    return sum(peak < BLACK_SHARE * vdd for peak in dark), max(dark)
+
+
+def anode_pulses(time, signals, rows, vdd):
+    """Pulse widths and highest level of every anode."""
+    widths, peaks = [], []
+    for row in range(rows):
         name = f"v(anode{row})"
         if name not in signals:
             raise MeasurementError(f"no vector {name}")
         widths.append(pulses(time, signals[name], vdd / 2))
+        peaks.append(float(np.max(signals[name])))
+    return widths, peaks
+
+
+def column_figures(time, signals, codes, vdd):
+    widths, peaks = anode_pulses(time, signals, len(codes), vdd)
+    black_pixels, black_peak = black_figures(codes, peaks, vdd)
     figures = {
         "pixels_ok": sum(pixel_ok(code, pixel) for code, pixel in zip(codes, widths)),
         "pw_inl_pct": inl_pct(codes, widths),
+        "black_pixels": black_pixels,
+        "black_peak_v": black_peak,
     }
     errors = [abs(pixel[0] - ideal_width(code)) for code, pixel in zip(codes, widths)
               if code >= 1 and len(pixel) == 1 and np.isfinite(pixel[0])]
@@ -117,19 +143,29 @@ def column_figures(time, signals, codes, vdd):
     return figures, widths
 
 
+def black_stress_figures(time, signals, codes, vdd):
+    """Dark code-0 rows, and lit rows with one pulse within 2% FS, of a frame cut after EM."""
+    widths, peaks = anode_pulses(time, signals, len(codes), vdd)
+    black_pixels, black_peak = black_figures(codes, peaks, vdd)
+    lit = sum(pixel_ok(code, pixel) for code, pixel in zip(codes, widths) if code > 0)
+    return {"black_pixels": black_pixels, "black_peak_v": black_peak, "lit_ok": lit}, widths
+
+
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] != "column":
-        print("usage: pulses.py column", file=sys.stderr)
+    benches = {"column": (COLUMN_CODES, column_figures), "black": (BLACK_CODES, black_stress_figures)}
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print("usage: pulses.py column|black", file=sys.stderr)
         return 2
+    codes, figures_of = benches[arguments[0]]
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         time, signals = read_waveforms(run_folder / "anodes.txt")
-        figures, widths = column_figures(time, signals, COLUMN_CODES, vdd)
+        figures, widths = figures_of(time, signals, codes, vdd)
     except MeasurementError as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1
-    for row, (code, pixel) in enumerate(zip(COLUMN_CODES, widths)):
+    for row, (code, pixel) in enumerate(zip(codes, widths)):
         shown = ", ".join(f"{width * 1e6:.3f} us" for width in pixel) or "no pulse"
         print(f"row {row} code {code}: {shown} (ideal {ideal_width(code) * 1e6:.3f} us)")
     for name, value in figures.items():

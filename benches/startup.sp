@@ -8,8 +8,8 @@ pixel start-up from the storage node at 0 V and at VDD
 V_vdd vdd 0 {vdd}
 
 * One pixel starts with X at 0 V, the other with X at VDD. Both see the same lines.
-X_low data ramp sense kick wr wrb sel selb az azb em emb anode_low vdd 0 pixel
-X_high data ramp sense kick wr wrb sel selb az azb em emb anode_high vdd 0 pixel
+X_low data ramp sense kick wr wrb sel selb az azb em armb anode_low vdd 0 pixel
+X_high data ramp sense kick wr wrb sel selb az azb em armb anode_high vdd 0 pixel
 .ic v(x_low.x)=0 v(x_high.x)={vdd}
 
 * loads

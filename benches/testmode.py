@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import pulses
+import timing
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE = pulses.FULL_SCALE
@@ -22,27 +23,28 @@ PASS_LIMIT_PCT = 4.0
 TRIM_TOLERANCE_PCT = 0.1
 TRIM_RUNS = 4
 BENCH_LOAD = "0.3p"
-FRAME_START = 200.5e-9
-CYCLE = 40e-9
-RUN_LENGTH = 41e-6
+FRAME_START = timing.FRAME_START
 
-# tamseq strobes the comparator every cycle from cycle 845 to 1000 of a test frame, while the
-# ramp runs, so column power is averaged over that span
-STROBE_START = FRAME_START + 845 * CYCLE
-STROBE_STOP = FRAME_START + 1001 * CYCLE
+# Column power is averaged over the span in which tamseq strobes the comparator every cycle
+# while the ramp runs, and the test frame stops a microsecond after the late scan.
+STROBE_START = timing.STROBE_START
+STROBE_STOP = timing.STROBE_STOP
+RUN_END = STROBE_STOP + 1e-6
 
-# cap_cmim of side s um: 1.5 fF/um2 of area and 0.04 fF/um of edge
+# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge; Ck is 1.14 x 1.15 um, the smallest
+# plate that meets the kit's minimum MIM area
 MIM_AREA_FF = 1.5
 MIM_EDGE_FF = 0.04
-MIM_MIN_SIDE = 1.14
+KICK_PLATE = (1.14, 1.15)
 
 
 class BenchError(Exception):
     pass
 
 
-def mim_ff(side):
-    return MIM_AREA_FF * side * side + MIM_EDGE_FF * 4 * side
+def mim_ff(side, length=None):
+    length = side if length is None else length
+    return MIM_AREA_FF * side * length + MIM_EDGE_FF * 2 * (side + length)
 
 
 def mim_side(capacitance_ff):
@@ -58,11 +60,17 @@ def subcircuit(netlist, name):
     return match.group(0)
 
 
+COUPLING_LINE = r"^(X\S*\s+P\s+X\s+cap_cmim)((?:\s+[wl]=[\d.]+u){2})"
+
+
 def coupling_side(pixel_text):
-    match = re.search(r"^X\S*\s+P\s+X\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", pixel_text, re.M | re.I)
+    match = re.search(COUPLING_LINE, pixel_text, re.M | re.I)
     if not match:
         raise BenchError("no cap_cmim from P to X in the pixel")
-    width, length = float(match.group(1)), float(match.group(2))
+    size = dict(re.findall(r"([wl])=([\d.]+)u", match.group(2).lower()))
+    if set(size) != {"w", "l"}:
+        raise BenchError("the coupling capacitor needs w and l")
+    width, length = float(size["w"]), float(size["l"])
     if abs(width - length) > 1e-9:
         raise BenchError("the coupling capacitor is not square")
     return width
@@ -71,8 +79,7 @@ def coupling_side(pixel_text):
 def pixel_variant(pixel_text, name, side):
     """The pixel with its coupling capacitor drawn side x side um, as subcircuit name."""
     renamed = re.sub(r"^\.subckt\s+pixel\b", f".subckt {name}", pixel_text, count=1, flags=re.M | re.I)
-    resized, count = re.subn(r"^(X\S*\s+P\s+X\s+cap_cmim\s+)w=[\d.]+u\s+l=[\d.]+u",
-                             rf"\g<1>w={side:.3f}u l={side:.3f}u", renamed, flags=re.M | re.I)
+    resized, count = re.subn(COUPLING_LINE, rf"\g<1> w={side:.3f}u l={side:.3f}u", renamed, flags=re.M | re.I)
     if count != 1:
         raise BenchError("the coupling capacitor could not be resized")
     return resized
@@ -111,6 +118,7 @@ def one_pixel_width(folder, header, netlist, variant, cell, run_name):
 {variant}
 .include benches/parts/supplies.spice
 .include benches/parts/row0.spice
+.include benches/parts/trip_options.spice
 X_bias ibias nbias_data nbias_ramp vdd 0 biasgen
 V_data data_source 0 {{0.8 + {TEST_CODE} * 4.6875m}}
 R_data data_source data_in 50
@@ -119,13 +127,13 @@ X_rampbuf ramp_in ramp nbias_ramp vdd 0 rampbuf
 X_data_line data 0 cap_cmim w=8u l=8u
 X_ramp_line ramp 0 cap_cmim w=11u l=11u
 X_sense_line sense 0 cap_cmim w=5u l=5u
-X_pixel data ramp sense kick wr wrb 0 vdd az azb em emb anode vdd 0 {cell}
+X_pixel data ramp sense kick wr wrb 0 vdd az azb em armb anode vdd 0 {cell}
 C_anode anode 0 {BENCH_LOAD}
 V_half half 0 {{vdd/2}}
 .control
 set num_threads=1
 save v(anode) v(half)
-tran 20n {FRAME_START + 58.7e-6:.6g}
+tran 20n {FRAME_START + timing.EM_STOP + 0.7e-6:.6g}
 meas tran t_on when v(anode)=v(half) rise=1
 meas tran t_off when v(anode)=v(half) fall=1
 let width = t_off - t_on
@@ -140,7 +148,7 @@ def trim(folder, header, netlist, pixel_text):
     """Coupling-capacitor sides that put a pixel's edge the target share of FS early."""
     nominal_side = coupling_side(pixel_text)
     nominal = one_pixel_width(folder, header, netlist, "", "pixel", "trim_nominal")
-    kick_ff = mim_ff(MIM_MIN_SIDE)
+    kick_ff = mim_ff(*KICK_PLATE)
     inverse_nominal = 1 / mim_ff(nominal_side)
     sides, offsets = {}, {}
     for label, target in (("outlier", OUTLIER_TARGET_PCT), ("near", NEAR_TARGET_PCT)):
@@ -164,35 +172,53 @@ def trim(folder, header, netlist, pixel_text):
     return sides, offsets
 
 
-def test_column(folder, root, sides, pixel_text):
-    array_text = (root / "spice" / "pixel_array.spice").read_text().replace("\n+", " ")
+def resized_array(array_text, pixel_text, sides):
+    """The pixel array as pixel_array_test, with the outlier and near rows' Cc resized.
+
+    A schematic array holds pixel instances, which take resized pixel variants. An extracted
+    array is flat, so the coupling capacitor between row k's P and X is resized in place.
+    """
+    text = re.sub(r"^\.subckt\s+pixel_array\b", ".subckt pixel_array_test", array_text.replace("\n+", " "),
+                  count=1, flags=re.M | re.I)
+    variants = []
     for row, label in ((OUTLIER_ROW, "outlier"), (NEAR_ROW, "near")):
+        side = sides[label]
         pattern = rf"^(X\S*\s[^\n]*\bWR{row}\b[^\n]*\s)pixel\s*$"
-        array_text, count = re.subn(pattern, rf"\g<1>pixel_{label}", array_text, flags=re.M | re.I)
+        text, count = re.subn(pattern, rf"\g<1>pixel_{label}", text, flags=re.M | re.I)
+        if count == 1:
+            variants.append(pixel_variant(pixel_text, f"pixel_{label}", side))
+            continue
+        plate = rf"^(X\S*\s+x_pixel{row}_p\s+x_pixel{row}_x\s+cap_cmim)\s+\S+\s+\S+"
+        text, count = re.subn(plate, rf"\g<1> w={side:.3f}u l={side:.3f}u", text, flags=re.M | re.I)
         if count != 1:
-            raise BenchError(f"no single pixel instance on row {row} in the pixel array")
-    (folder / "pixel_array_test.spice").write_text(array_text)
-    top = (root / "spice" / "tamcolumn.spice").read_text()
-    top = top.replace(".include spice/pixel_array.spice", f".include {folder / 'pixel_array_test.spice'}")
-    if "pixel_array_test" not in top:
-        raise BenchError("the top level does not include the pixel array")
+            raise BenchError(f"no single pixel or coupling capacitor on row {row} in the pixel array")
+    return text, "\n".join(variants)
+
+
+def test_column(folder, root, sides, pixel_text, netlist_text):
+    array_text, variants = resized_array(subcircuit(netlist_text, "pixel_array"), pixel_text, sides)
+    (folder / "pixel_array_test.spice").write_text(array_text + "\n" + variants + "\n")
+    # the array comes from the netlist that the sign-off gives, so the top level's own copy goes
+    top = (root / "spice" / "tamcolumn.spice").read_text().replace(".include spice/pixel_array.spice\n", "")
+    top, count = re.subn(r"(^\+[^\n]*\s)pixel_array\s*$", r"\g<1>pixel_array_test", top, flags=re.M)
+    if count != 1:
+        raise BenchError("no single pixel_array instance in the top level")
     (folder / "tamcolumn_test.spice").write_text(top)
-    variants = "\n".join(pixel_variant(pixel_text, f"pixel_{label}", side) for label, side in sides.items())
 
     rows = 16
     anodes = " ".join(f"anode{row}" for row in range(rows))
     flags = " ".join(f"flags{row}" for row in range(rows))
     loads = "\n".join(f"C_load{row} anode{row} 0 {BENCH_LOAD}" for row in range(rows))
     saved = " ".join(f"v(anode{row})" for row in range(rows))
-    end = FRAME_START + RUN_LENGTH
+    end = RUN_END
     deck = f"""whole column, one test frame with two resized pixels
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-{variants}
+.include {folder / 'pixel_array_test.spice'}
 .include {folder / 'tamcolumn_test.spice'}
 .include benches/parts/column_bench.spice
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'tamseq_cosim.vvp'}"]
-.option method=trap reltol=1e-3
+.include benches/parts/trip_options.spice
 VTEST test_source 0 {{vddl}}
 RTEST test_source test 50
 VDATA data 0 0
@@ -257,9 +283,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     spiceinit(folder)
     try:
-        pixel_text = subcircuit(Path(netlist).read_text(), "pixel")
+        netlist_text = Path(netlist).read_text()
+        pixel_text = subcircuit(netlist_text, "pixel")
         sides, trim_offsets = trim(folder, header, netlist, pixel_text)
-        widths, flagged, power, frame_power = test_column(folder, ROOT, sides, pixel_text)
+        widths, flagged, power, frame_power = test_column(folder, ROOT, sides, pixel_text, netlist_text)
     except (BenchError, pulses.MeasurementError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,11 @@ Design review
 
 The plan of the column was reviewed before any circuit was drawn. Each finding below came with a
 failing case worked through the plan, and each was fixed in the plan before design started. A
-second reading of the plan later added case 10. No limit of the specification was changed.
+second reading of the plan later added case 10. Cases 11 to 15 come from the review of the first
+cut of the whole column. The black-level fix changed the architecture (new KICK and ARM phases and
+a black write), so it was reviewed twice more from the specification and the changed plan alone:
+cases 16 to 19 come from the first of these reviews and 20 to 23 from the second. No limit of the
+specification was changed.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +89,107 @@ second reading of the plan later added case 10. No limit of the specification wa
      - The column bench writes 0, 255, 0 on its first rows, then alternates between the halves of
        the DAC tree. colbuf_settle times both full-scale steps through dac8 into the data line.
      - column bench (function_typ, function, pw_inl); colbuf_settle (colbuf_settling)
+   * - 11
+     - The fast-corner column frame stopped at 54.6 us with "timestep too small" in the OLED model of
+       a dark row while another anode fell. The node between the model's two units had no
+       capacitance and about 1e-13 S with the stack off. Another image stopped the same way at
+       typical.
+     - blocks
+     - Each unit of the stack has its own capacitance, 2 cp, so the series stays cp. The column and
+       testmode decks keep their own integration options, because the configuration's stopped.
+       On the extracted array the fast frames still stopped as output latches cleared, with no
+       node or device named; the column and black-level decks run with gmin at 1e-10, which ran
+       every corner without moving a figure. What fails to converge is not known, and the stop came
+       back once when only the order of devices in three block netlists changed.
+     - column and column_black benches at every corner (function, pw_inl, black_level,
+       black_stress, black_stress_lit)
+   * - 12
+     - Code 0 gave a 0.13 to 0.17 us pulse, because EM set the latch while the first inverter, only
+       2.3 mV past its trip, was still pulling Y down. Black carried 0.4% of white, a contrast near
+       240:1.
+     - margin
+     - The latch is armed by its own line before EM, and a black write clears the latch of every
+       code-0 pixel (cases 16 to 23).
+     - column bench, code-0 rows (black_level)
+   * - 13
+     - Runs at the crossings of the specification's ranges covered four blocks of seven. dac8,
+       rampbuf and biasgen were never run at slow and cold, fast and hot at 3.0 V, or with the
+       passives against the transistors.
+     - margin
+     - ``make crossings`` runs every block's shortest bench at those crossings, outside CI.
+     - the crossings table
+   * - 14
+     - The leaf schematics had no wires. Every pin carried a label, so a schematic opened as
+       unconnected devices, and dac8.sch was 3,374 generated lines.
+     - style
+     - Every leaf cell is drawn with wires, dac8 with arrayed instances on buses, and the
+       generator of dac8 is gone. lshv, rampbuf and sensecomp keep their old instance order, since
+       a reordered netlist brought back the fast frame's stop (case 11).
+     - netgen match of the old and new netlists of each cell
+   * - 15
+     - The frame start was typed in three places and the strobe span in two, so a change of the
+       sequencer's timing would leave the benches measuring the wrong window.
+     - margin
+     - The benches take every frame time from the bench clock and the sequencer's own parameters,
+       through one generated SPICE file.
+     - column and testmode benches
+   * - 16
+     - With the kick and the latch arm 1 us before EM, code 0 is black only while the sum of every
+       offset stays under half an LSB (2.3 mV). Buffer offsets of 2 mV sigma each, or a systematic
+       injection offset of 3 mV, bring its pulse back. The pedestal of the kit's capacitors is also
+       3.2 mV larger than the plan assumed, in the direction that turns code 1 black.
+     - blocks
+     - A black write during the arm window: every code-0 row is written again while its latch is
+       armed and the kick is up, which puts its X a whole pedestal (46.9 mV) past the trip and
+       clears the latch. The ramp start follows the kit's capacitors.
+     - column bench (black_level), column_black bench (black_stress)
+   * - 17
+     - The ARMB edge at the start of the window is no longer matched by an opposite edge of EM, so a
+       parasitic from ARMB to X above about 22 aF takes the code-0 margin away.
+     - margin
+     - The black write makes code 0 independent of it. The layout keeps ARMB away from X.
+     - column bench on the extracted array (black_level, function)
+   * - 18
+     - The kick step puts about 37 fC on the ramp line at the moment the latches arm, which can lift
+       every X past its trip long enough to clear the latch of code 1 or higher.
+     - margin
+     - ARM rises 8 cycles (320 ns) after the kick, once the ramp line has settled. The latch clears
+       on the level of Y, so arming late is safe. The bench ramp starts 0.5 us before EM from 15 mV
+       below its start, so every lit code is at least 17 mV short of its trip while the latches are
+       armed and held.
+     - column bench, code 1 (function, pw_inl); column_black bench (black_stress_lit)
+   * - 19
+     - At the frame end ARMB had to rise after EM fell at every pixel, which rested only on the
+       shifter's slower rising output.
+     - style
+     - ARM falls one cycle after EM.
+     - tamseq
+   * - 20
+     - A first black write drove the data line to code 255 and back, and its WR fell 0.38 us after
+       the ramp had left its hold. Fifteen plates returning from an unsettled data line put up to
+       16 fC on the ramp line when code 1 was 2.3 mV from its trip, enough to lose its pulse.
+     - margin
+     - The black write keeps the data line at code 0, which already lands the pixel a pedestal past
+       its trip, and ends 20 ns before the ramp leaves its hold.
+     - column_black bench at every corner (black_stress, black_stress_lit)
+   * - 21
+     - Codes whose ideal pulse is shorter than the column's early offset give no pulse. Buffer offsets
+       of 2 mV sigma each make code 1 dark in about 9% of columns and code 2 at about two sigma. The
+       error is at most 0.26 us (0.65% FS).
+     - margin
+     - None in the design: it is the half-LSB law with a column offset. The datasheet states it.
+     - datasheet
+   * - 22
+     - The worst case for the black write, many black rows beside the shortest lit codes, was run
+       only once at typical on the schematic.
+     - margin
+     - A black-level bench of fourteen black rows around codes 1 and 2, cut 1 us after EM, at every
+       corner on the extracted array.
+     - column_black bench (black_stress, black_stress_lit)
+   * - 23
+     - A black flag that is only set would black out a row in every later frame, and an AZ pulse
+       with the black write would sample the pixel again.
+     - margin
+     - Each row write sets or clears its row's flag, reset clears them all, and AZ stays low outside
+       the row writes.
+     - tamseq; the self-checking logic bench is pending

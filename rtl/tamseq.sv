@@ -1,11 +1,13 @@
 // tamseq: row timing and backplane test sequencer of the tamcolumn column.
 // A rising FRAME starts a 1500-cycle frame: sixteen 25-cycle row writes (code latched and
 // WR raised at the row start, AZ low after 22 cycles, WR low after 23), then emission with
-// EM high from cycle 425 to 1449. With TEST high at the frame start every row gets code 128,
-// and two scans step SEL across the pixels during emission, strobing the sense comparator
-// once a pixel to flag edges that come too early (low in the early scan) or too late (high
-// in the late scan). The comparator is clocked every cycle from the first scan to the end of
-// the last, and DONE rises when the late scan has been read.
+// EM high from cycle 425 to 1449. Before emission KICK steps the pixels' trip points, ARM arms
+// their output latches once the ramp line has settled, and every row written with code 0 gets
+// its code-0 write once more, which now lands a pedestal past its trip and clears its latch,
+// so black pixels never light. With TEST high at the frame start every row gets code 128, and
+// two scans step SEL across the pixels during emission, strobing the sense comparator once a
+// pixel to flag edges that come too early (low in the early scan) or too late (high in the
+// late scan). DONE rises when the late scan has been read.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +18,10 @@ module tamseq #(
     parameter int WR_CYCLES = 23,
     parameter int EM_START = 425,
     parameter int EM_STOP = 1450,
+    parameter int KICK_LEAD = 25,
+    parameter int ARM_DELAY = 8,
+    parameter int BLACK_RISE = 9,
+    parameter int BLACK_FALL = 12,
     parameter int FRAME_CYCLES = 1500,
     parameter int EARLY_SCAN = 844,
     parameter int LATE_SCAN = 984,
@@ -32,6 +38,8 @@ module tamseq #(
     output logic [ROWS-1:0]  sel,
     output logic             az,
     output logic             em,
+    output logic             kick,
+    output logic             arm,
     output logic             cmp_clk,
     output logic [ROWS-1:0]  flags,
     output logic             done
@@ -55,6 +63,7 @@ module tamseq #(
     logic                  read_valid;
     logic                  read_late;
     logic [ROW_BITS-1:0]   read_index;
+    logic [ROWS-1:0]       black;
 
     // frame start on the rising edge of FRAME
     always_ff @(posedge clk or negedge rst_n) begin
@@ -104,6 +113,16 @@ module tamseq #(
     assign scan_index = early_scan ? ROW_BITS'(cycle - CYCLE_BITS'(EARLY_SCAN))
                                    : ROW_BITS'(cycle - CYCLE_BITS'(LATE_SCAN));
 
+    // Black write, counted from the kick: code 0 on the data line, then WR of every code-0 row
+    // while the latches are armed and the ramp is still held. The write must end before the
+    // ramp starts, because the plates then return to the ramp line with their charge.
+    // Outputs are registered, so each condition is one cycle early.
+    localparam int KICK_START = EM_START - KICK_LEAD;
+    wire normal_frame = running && !start && !test_frame;
+    wire black_code   = normal_frame && (cycle == CYCLE_BITS'(KICK_START - 1));
+    wire black_write  = normal_frame && (cycle >= CYCLE_BITS'(KICK_START + BLACK_RISE - 1))
+                        && (cycle < CYCLE_BITS'(KICK_START + BLACK_FALL - 1));
+
     // next row, emission and select lines
     logic [ROWS-1:0] wr_next;
     logic [ROWS-1:0] sel_next;
@@ -123,6 +142,8 @@ module tamseq #(
             az_next      = (sub < SUB_BITS'(AZ_CYCLES - 1));
         end
 
+        if (black_write) wr_next = black;
+
         sel_next = '0;
         if (early_scan || late_scan) sel_next[scan_index] = 1'b1;
     end
@@ -134,15 +155,28 @@ module tamseq #(
             sel           <= '0;
             az            <= 1'b0;
             em            <= 1'b0;
+            kick          <= 1'b0;
+            arm           <= 1'b0;
+            black         <= '0;
             strobe_enable <= 1'b0;
         end else begin
             if (start) code <= test ? TEST_CODE : data;
             else if (next_row) code <= test_frame ? TEST_CODE : data;
+            else if (black_code) code <= 8'd0;
+
+            if (start) black <= ROWS'(!test && data == 8'd0);
+            else if (next_row) black[row + 1'b1] <= !test_frame && data == 8'd0;
+
             wr            <= wr_next;
             az            <= az_next;
             sel           <= sel_next;
             em            <= running && !start && (cycle >= CYCLE_BITS'(EM_START - 1))
                              && (cycle < CYCLE_BITS'(EM_STOP - 1));
+            kick          <= running && !start && (cycle >= CYCLE_BITS'(KICK_START - 1))
+                             && (cycle < CYCLE_BITS'(EM_STOP - 1));
+            // ARM falls a cycle after EM, so no latch is reset while EM is still high
+            arm           <= running && !start && (cycle >= CYCLE_BITS'(KICK_START + ARM_DELAY - 1))
+                             && (cycle < CYCLE_BITS'(EM_STOP));
             strobe_enable <= running && !start && test_frame && (cycle >= CYCLE_BITS'(EARLY_SCAN))
                              && (cycle < CYCLE_BITS'(LATE_SCAN + ROWS));
         end

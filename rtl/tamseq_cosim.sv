@@ -7,7 +7,7 @@
 module tamseq_cosim (
     input  logic [12:0] pins_in,
     output logic [31:0] rows_out,
-    output logic [27:0] misc_out
+    output logic [29:0] misc_out
 );
 
     // d_cosim cannot take back an input that Icarus has seen when ngspice rejects a time step,
@@ -47,7 +47,9 @@ module tamseq_cosim (
         .em      (misc_out[9]),
         .cmp_clk (misc_out[10]),
         .flags   (misc_out[26:11]),
-        .done    (misc_out[27])
+        .done    (misc_out[27]),
+        .kick    (misc_out[28]),
+        .arm     (misc_out[29])
     );
 
 endmodule

@@ -28,7 +28,7 @@ def top_level():
     add(f".subckt tamcolumn {' '.join(ports)}")
     add("")
 
-    # d_cosim lists each port MSB first: pins_in[12:0], then rows_out[31:0], then misc_out[27:0]
+    # d_cosim lists each port MSB first: pins_in[12:0], then rows_out[31:0], then misc_out[29:0]
     add("* sequencer inputs")
     pins = ["CMP_OUT"] + names("DATA", BITS, True) + ["TEST", "FRAME", "RST_N", "CLK"]
     digital_in = ["d_" + pin.lower() for pin in pins]
@@ -37,7 +37,7 @@ def top_level():
     add("")
     add("* sequencer, run by Icarus through d_cosim (model tam_sequencer in the deck)")
     rows_out = names("d_sel", ROWS, True) + names("d_wr", ROWS, True)
-    misc_out = (["d_done"] + names("d_flags", ROWS, True) + ["d_cmp_clk", "d_em", "d_az"]
+    misc_out = (["d_arm", "d_kick", "d_done"] + names("d_flags", ROWS, True) + ["d_cmp_clk", "d_em", "d_az"]
                 + names("d_code", BITS, True))
     add(f"a_sequencer [{' '.join(digital_in)}]")
     add(f"+ [{' '.join(rows_out)}")
@@ -46,7 +46,7 @@ def top_level():
 
     add("* sequencer outputs")
     add("* The 2k resistors stand for the output resistance of the logic's last gates.")
-    driven = names("code", BITS) + names("wr", ROWS) + names("sel", ROWS) + ["az", "em", "cmp_clk"]
+    driven = names("code", BITS) + names("wr", ROWS) + names("sel", ROWS) + ["az", "em", "kick", "arm", "cmp_clk"]
     add(f"a_outputs [{' '.join('d_' + net for net in driven)}]")
     add(f"+ [{' '.join('q_' + net for net in driven)}] tam_dac")
     for net in driven:
@@ -64,12 +64,16 @@ def top_level():
         add(f"X_shift_sel{i} l_sel{i} SEL{i} SELB{i} VDDL VDD VSS lshv")
     add("X_shift_az l_az az_shifted azb_shifted VDDL VDD VSS lshv")
     add("X_shift_em l_em em_shifted emb_shifted VDDL VDD VSS lshv")
+    add("X_shift_kick l_kick kick_shifted kickb_shifted VDDL VDD VSS lshv")
+    add("X_shift_arm l_arm arm_shifted armb_shifted VDDL VDD VSS lshv")
     add("")
 
     add("* global line drivers")
     add("X_drive_az az_shifted azb_shifted AZ AZB VDD VSS rowdrv")
+    add("* EMB has no load, because the pixels' latches are armed by ARMB")
     add("X_drive_em em_shifted emb_shifted EM EMB VDD VSS rowdrv")
-    add("X_kick EM EMB KICK VREFH VREFL VDD VSS kickdrv")
+    add("X_drive_arm arm_shifted armb_shifted ARM ARMB VDD VSS rowdrv")
+    add("X_kick kick_shifted kickb_shifted KICK VREFH VREFL VDD VSS kickdrv")
     add("")
 
     add("* bias, data path and ramp")
@@ -85,7 +89,7 @@ def top_level():
     add(f"+ {' '.join(names('WRB', ROWS))}")
     add(f"+ {' '.join(names('SEL', ROWS))}")
     add(f"+ {' '.join(names('SELB', ROWS))}")
-    add(f"+ AZ AZB EM EMB {' '.join(names('ANODE', ROWS))} VDD VSS pixel_array")
+    add(f"+ AZ AZB EM ARMB {' '.join(names('ANODE', ROWS))} VDD VSS pixel_array")
     add("")
 
     add("* test-mode sense")

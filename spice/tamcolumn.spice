@@ -13,12 +13,12 @@ a_inputs [CMP_OUT DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 TEST FRAME RST
 * sequencer, run by Icarus through d_cosim (model tam_sequencer in the deck)
 a_sequencer [d_cmp_out d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0 d_test d_frame d_rst_n d_clk]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
-+ d_done d_flags15 d_flags14 d_flags13 d_flags12 d_flags11 d_flags10 d_flags9 d_flags8 d_flags7 d_flags6 d_flags5 d_flags4 d_flags3 d_flags2 d_flags1 d_flags0 d_cmp_clk d_em d_az d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tam_sequencer
++ d_arm d_kick d_done d_flags15 d_flags14 d_flags13 d_flags12 d_flags11 d_flags10 d_flags9 d_flags8 d_flags7 d_flags6 d_flags5 d_flags4 d_flags3 d_flags2 d_flags1 d_flags0 d_cmp_clk d_em d_az d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tam_sequencer
 
 * sequencer outputs
 * The 2k resistors stand for the output resistance of the logic's last gates.
-a_outputs [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_wr0 d_wr1 d_wr2 d_wr3 d_wr4 d_wr5 d_wr6 d_wr7 d_wr8 d_wr9 d_wr10 d_wr11 d_wr12 d_wr13 d_wr14 d_wr15 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15 d_az d_em d_cmp_clk]
-+ [q_code0 q_code1 q_code2 q_code3 q_code4 q_code5 q_code6 q_code7 q_wr0 q_wr1 q_wr2 q_wr3 q_wr4 q_wr5 q_wr6 q_wr7 q_wr8 q_wr9 q_wr10 q_wr11 q_wr12 q_wr13 q_wr14 q_wr15 q_sel0 q_sel1 q_sel2 q_sel3 q_sel4 q_sel5 q_sel6 q_sel7 q_sel8 q_sel9 q_sel10 q_sel11 q_sel12 q_sel13 q_sel14 q_sel15 q_az q_em q_cmp_clk] tam_dac
+a_outputs [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_wr0 d_wr1 d_wr2 d_wr3 d_wr4 d_wr5 d_wr6 d_wr7 d_wr8 d_wr9 d_wr10 d_wr11 d_wr12 d_wr13 d_wr14 d_wr15 d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15 d_az d_em d_kick d_arm d_cmp_clk]
++ [q_code0 q_code1 q_code2 q_code3 q_code4 q_code5 q_code6 q_code7 q_wr0 q_wr1 q_wr2 q_wr3 q_wr4 q_wr5 q_wr6 q_wr7 q_wr8 q_wr9 q_wr10 q_wr11 q_wr12 q_wr13 q_wr14 q_wr15 q_sel0 q_sel1 q_sel2 q_sel3 q_sel4 q_sel5 q_sel6 q_sel7 q_sel8 q_sel9 q_sel10 q_sel11 q_sel12 q_sel13 q_sel14 q_sel15 q_az q_em q_kick q_arm q_cmp_clk] tam_dac
 R_code0 q_code0 l_code0 2k
 R_code1 q_code1 l_code1 2k
 R_code2 q_code2 l_code2 2k
@@ -61,6 +61,8 @@ R_sel14 q_sel14 l_sel14 2k
 R_sel15 q_sel15 l_sel15 2k
 R_az q_az l_az 2k
 R_em q_em l_em 2k
+R_kick q_kick l_kick 2k
+R_arm q_arm l_arm 2k
 R_cmp_clk q_cmp_clk l_cmp_clk 2k
 a_flags [d_flags0 d_flags1 d_flags2 d_flags3 d_flags4 d_flags5 d_flags6 d_flags7 d_flags8 d_flags9 d_flags10 d_flags11 d_flags12 d_flags13 d_flags14 d_flags15 d_done]
 + [FLAGS0 FLAGS1 FLAGS2 FLAGS3 FLAGS4 FLAGS5 FLAGS6 FLAGS7 FLAGS8 FLAGS9 FLAGS10 FLAGS11 FLAGS12 FLAGS13 FLAGS14 FLAGS15 DONE] tam_dac
@@ -108,11 +110,15 @@ X_shift_sel14 l_sel14 SEL14 SELB14 VDDL VDD VSS lshv
 X_shift_sel15 l_sel15 SEL15 SELB15 VDDL VDD VSS lshv
 X_shift_az l_az az_shifted azb_shifted VDDL VDD VSS lshv
 X_shift_em l_em em_shifted emb_shifted VDDL VDD VSS lshv
+X_shift_kick l_kick kick_shifted kickb_shifted VDDL VDD VSS lshv
+X_shift_arm l_arm arm_shifted armb_shifted VDDL VDD VSS lshv
 
 * global line drivers
 X_drive_az az_shifted azb_shifted AZ AZB VDD VSS rowdrv
+* EMB has no load, because the pixels' latches are armed by ARMB
 X_drive_em em_shifted emb_shifted EM EMB VDD VSS rowdrv
-X_kick EM EMB KICK VREFH VREFL VDD VSS kickdrv
+X_drive_arm arm_shifted armb_shifted ARM ARMB VDD VSS rowdrv
+X_kick kick_shifted kickb_shifted KICK VREFH VREFL VDD VSS kickdrv
 
 * bias, data path and ramp
 X_bias IBIAS NBIAS_DATA NBIAS_RAMP VDD VSS biasgen
@@ -126,7 +132,7 @@ X_pixels DATA RAMP SENSE KICK WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 
 + WRB0 WRB1 WRB2 WRB3 WRB4 WRB5 WRB6 WRB7 WRB8 WRB9 WRB10 WRB11 WRB12 WRB13 WRB14 WRB15
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
-+ AZ AZB EM EMB ANODE0 ANODE1 ANODE2 ANODE3 ANODE4 ANODE5 ANODE6 ANODE7 ANODE8 ANODE9 ANODE10 ANODE11 ANODE12 ANODE13 ANODE14 ANODE15 VDD VSS pixel_array
++ AZ AZB EM ARMB ANODE0 ANODE1 ANODE2 ANODE3 ANODE4 ANODE5 ANODE6 ANODE7 ANODE8 ANODE9 ANODE10 ANODE11 ANODE12 ANODE13 ANODE14 ANODE15 VDD VSS pixel_array
 
 * test-mode sense
 X_sense SENSE l_cmp_clk CMP_OUT VDD VDDL VSS sensecomp

@@ -107,3 +107,44 @@ def test_missing_anode_fails(tmp_path):
     time, signals = pulses.read_waveforms(frame)
     with pytest.raises(pulses.MeasurementError):
         pulses.column_figures(time, signals, pulses.COLUMN_CODES, VDD)
+
+
+def test_black_level_counts_dark_code_zero_rows():
+    codes = [0, 255, 0, 128]
+    assert pulses.black_figures(codes, [0.02, 3.3, 0.05, 3.3], VDD) == (2, pytest.approx(0.05))
+    assert pulses.black_figures(codes, [0.02, 3.3, 0.4, 3.3], VDD) == (1, pytest.approx(0.4))
+
+
+@pytest.mark.parametrize("peaks", [(0.05, 3.2), (3.2, 0.05)])
+def test_black_level_takes_the_brightest_in_either_order(peaks):
+    dark, brightest = pulses.black_figures([0, 0, 255], [*peaks, 3.3], VDD)
+    assert dark == 1
+    assert brightest == pytest.approx(3.2)
+
+
+def test_black_level_sees_a_short_glitch(tmp_path):
+    widths = [pulses.ideal_width(code) or 1e-12 for code in pulses.COLUMN_CODES]
+    widths[2] = 3e-9
+    frame = tmp_path / "anodes.txt"
+    write_frame(frame, widths, step=1e-9, stop=42e-6)
+    time, signals = pulses.read_waveforms(frame)
+    figures, _ = pulses.column_figures(time, signals, pulses.COLUMN_CODES, VDD)
+    assert figures["black_pixels"] == 1
+    assert figures["black_peak_v"] == pytest.approx(VDD)
+
+
+def test_black_level_needs_a_code_zero_row():
+    with pytest.raises(pulses.MeasurementError):
+        pulses.black_figures([1, 255], [3.3, 3.3], VDD)
+
+
+def test_black_stress_frame_from_file(tmp_path):
+    widths = [pulses.ideal_width(code) or 1e-12 for code in pulses.BLACK_CODES]
+    lit = [row for row, code in enumerate(pulses.BLACK_CODES) if code > 0]
+    widths[lit[0]] = 0.0
+    frame = tmp_path / "anodes.txt"
+    write_frame(frame, widths, step=2e-9, stop=3e-6, start=1e-6)
+    time, signals = pulses.read_waveforms(frame)
+    figures, _ = pulses.black_stress_figures(time, signals, pulses.BLACK_CODES, VDD)
+    assert figures["black_pixels"] == pulses.BLACK_CODES.count(0)
+    assert figures["lit_ok"] == len(lit) - 1

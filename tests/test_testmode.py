@@ -6,9 +6,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import testmode  # noqa: E402
 
-PIXEL = """.subckt pixel DATA RAMP SENSE KICK WR WRB SEL SELB AZ AZB EM EMB ANODE VDD VSS
+PIXEL = """.subckt pixel DATA RAMP SENSE KICK WR WRB SEL SELB AZ AZB EM ARMB ANODE VDD VSS
 XC_c P X cap_cmim w=6u l=6u m=1
-XC_k KICK X cap_cmim w=1.14u l=1.14u m=1
+XC_k KICK X cap_cmim w=1.14u l=1.15u m=1
 XM_in Y X VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 .ends
 """
@@ -24,7 +24,7 @@ def test_variant_resizes_only_the_coupling_capacitor():
     variant = testmode.pixel_variant(PIXEL, "pixel_outlier", 3.1)
     assert variant.startswith(".subckt pixel_outlier ")
     assert "XC_c P X cap_cmim w=3.100u l=3.100u" in variant
-    assert "XC_k KICK X cap_cmim w=1.14u l=1.14u" in variant
+    assert "XC_k KICK X cap_cmim w=1.14u l=1.15u" in variant
     assert testmode.coupling_side(PIXEL) == 6
 
 
@@ -71,3 +71,48 @@ def test_pixels_without_an_edge_count_as_far_off():
     assert offsets[14] == float("-inf")
     assert offsets[15] == pytest.approx(50.0)
     assert testmode.misflagged(offsets, [False] * 16) == 2
+
+
+EXTRACTED_PIXEL = """.subckt pixel DATA RAMP SENSE KICK WR WRB SEL SELB AZ AZB EM ARMB ANODE VDD VSS
+X10 KICK x cap_cmim l=1.15u w=1.14u
+X16 p x cap_cmim l=6u w=6u
+.ends
+"""
+
+
+def extracted_array(rows=16):
+    lines = [".subckt pixel_array DATA RAMP KICK " + " ".join(f"WR{row}" for row in range(rows))]
+    for row in range(rows):
+        lines.append(f"X{2 * row} KICK x_pixel{row}_x cap_cmim l=1.15u w=1.14u")
+        lines.append(f"X{2 * row + 1} x_pixel{row}_p x_pixel{row}_x cap_cmim l=6u w=6u")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def test_extracted_pixel_reads_either_order():
+    assert testmode.coupling_side(EXTRACTED_PIXEL) == 6
+    variant = testmode.pixel_variant(EXTRACTED_PIXEL, "pixel_near", 4.25)
+    assert "X16 p x cap_cmim w=4.250u l=4.250u" in variant
+    assert "X10 KICK x cap_cmim l=1.15u w=1.14u" in variant
+
+
+def test_extracted_array_resizes_only_its_two_rows():
+    sides = {"outlier": 3.2, "near": 4.4}
+    text, variants = testmode.resized_array(extracted_array(), EXTRACTED_PIXEL, sides)
+    assert variants == ""
+    assert text.startswith(".subckt pixel_array_test ")
+    assert f"x_pixel{testmode.OUTLIER_ROW}_p x_pixel{testmode.OUTLIER_ROW}_x cap_cmim w=3.200u l=3.200u" in text
+    assert f"x_pixel{testmode.NEAR_ROW}_p x_pixel{testmode.NEAR_ROW}_x cap_cmim w=4.400u l=4.400u" in text
+    assert text.count("cap_cmim l=6u w=6u") == 14
+
+
+def test_schematic_array_takes_pixel_variants():
+    array = ".subckt pixel_array DATA\n" + "\n".join(
+        f"X_pixel{row} DATA WR{row} WRB{row} pixel" for row in range(16)) + "\n.ends\n"
+    text, variants = testmode.resized_array(array, PIXEL, {"outlier": 3.2, "near": 4.4})
+    assert f"X_pixel{testmode.OUTLIER_ROW} DATA WR{testmode.OUTLIER_ROW} WRB{testmode.OUTLIER_ROW} pixel_outlier" in text
+    assert ".subckt pixel_near " in variants and ".subckt pixel_outlier " in variants
+
+
+def test_array_without_the_row_fails():
+    with pytest.raises(testmode.BenchError):
+        testmode.resized_array(extracted_array(rows=5), EXTRACTED_PIXEL, {"outlier": 3.2, "near": 4.4})

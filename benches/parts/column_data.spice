@@ -1,4 +1,4 @@
-* DATA pins of the column bench, row 0 first (written by benches/gen_column_data.py)
+* DATA pins of a column frame, row 0 first (written by benches/gen_column_data.py)
 * Each code is held from half a row before its row starts to half a row after.
 VDATA0 data0_source 0 pwl(0 {0*vddl} 7.005e-07 {0*vddl} 7.015e-07 {1*vddl} 1.7005e-06 {1*vddl} 1.7015e-06 {0*vddl} 3.7005e-06 {0*vddl} 3.7015e-06 {1*vddl} 4.7005e-06 {1*vddl} 4.7015e-06 {0*vddl} 1.37005e-05 {0*vddl} 1.37015e-05 {1*vddl} 1.47005e-05 {1*vddl} 1.47015e-05 {0*vddl})
 RDATA0 data0_source data0 50

@@ -20,11 +20,20 @@
 .param cp={50e-9 * area} rs={3.3 / area}
 
 R_s ANODE inner {rs}
-C_p inner CATHODE {cp}
+
+* Each unit of the stack has its own geometric capacitance, 2 cp, so the series is cp. Without
+* the one across loop 2 the node between the units had no capacitance and about 1e-13 S with the
+* stack off, and whole-column frames stopped with "timestep too small".
+C_p1 inner middle {2 * cp}
+C_p2 middle CATHODE {2 * cp}
 
 * loop 1
+* The diode law is written out as a B source with the thermal voltage at 27 C and the 1 pS that
+* ngspice puts across a junction. As a SPICE diode it stopped whole-column frames with "timestep
+* too small" in dark rows, where it carries only 30 pA, while another anode fell.
 V_bi1 inner diode_anode {vbi1}
-D_1 diode_anode middle oled_diode area={area} temp=27
+B_1 diode_anode middle I={js * area} * (exp(min(v(diode_anode, middle) / {ideality * 0.025865}, 60)) - 1)
++ + 1e-12 * v(diode_anode, middle)
 R_p1 inner middle {rp1}
 
 * loop 2
@@ -35,6 +44,5 @@ V_bi2 middle bulk_anode {vbi2}
 B_bulk bulk_anode CATHODE I={kbulk} * pow(0.5 * (v(bulk_anode, CATHODE) + sqrt(v(bulk_anode, CATHODE) * v(bulk_anode, CATHODE) + 1e-6)), {mbulk})
 R_p2 middle CATHODE {rp2}
 
-* The fit holds at room temperature only, so the diode stays at 27 C at every corner.
-.model oled_diode D(is={js} n={ideality})
+* The fit holds at room temperature only, so the diode law stays at 27 C at every corner.
 .ends oled

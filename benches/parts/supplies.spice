@@ -1,10 +1,7 @@
 * Bench supplies, references, bias and ramp, timed from the frame start
-.include benches/parts/pedestal.spice
 
-* frame timing: the sequencer starts on the clock edge at 200.5 ns
-.param frame_start=200.5n
-.param em_rise={frame_start + 17u}
-.param em_fall={frame_start + 58u}
+.include benches/parts/timing.spice
+.include benches/parts/pedestal.spice
 
 * supplies and references through 50 ohm
 VVDD vdd_source 0 {vdd}
@@ -20,8 +17,8 @@ RREFL vrefl_source vrefl 50
 IBIAS 0 ibias 5u
 
 * ramp through 50 ohm and 20 pF of cable
-VRAMP ramp_source 0 pwl(0 {ramp_start} {em_rise} {ramp_start} {em_fall} {ramp_start + 1.23}
-+ {em_fall + 0.2u} {ramp_start + 1.23} {em_fall + 1.5u} {ramp_start})
+VRAMP ramp_source 0 pwl(0 {ramp_hold} {em_rise - ramp_lead} {ramp_hold} {em_fall} {ramp_stop}
++ {em_fall + 0.2u} {ramp_stop} {em_fall + 1.5u} {ramp_hold})
 RRAMP ramp_source ramp_in 50
 CRAMP ramp_in 0 20p
 

@@ -10,8 +10,8 @@ The thick-oxide devices (sg13_hv) run on the 3.0 to 3.6 V drive supply VDD, and 
  VREFH, VREFL --> dac8 --> colbuf ---------------- DATA line ----------+
  DATA[7:0] --> tamseq --> lshv x8 (B, BB) --^                          |
  CLK, RST_N,    |  |                                                   |
- FRAME, TEST    |  +--> lshv x34 --> WR, SEL (rows), AZ, EM (rowdrv) --+--> pixel_array --> ANODE[15:0]
-                |       kickdrv (VREFL to VREFH with EM) -- KICK line -+     (16 pixels)        |
+ FRAME, TEST    |  +--> lshv x35 --> WR, SEL (rows), AZ, EM, ARM (rowdrv) --> pixel_array --> ANODE[15:0]
+                |       lshv, kickdrv (VREFL to VREFH with KICK) -- KICK line   (16 pixels)        |
  IBIAS --> biasgen --> colbuf, rampbuf                                 |                        |
  RAMP_IN --> rampbuf ------------------------------ RAMP line ---------+                        |
                 +<-- sensecomp <------------------- SENSE line ---------------------------------+
@@ -20,54 +20,67 @@ The thick-oxide devices (sg13_hv) run on the 3.0 to 3.6 V drive supply VDD, and 
 
 | Block | Source | Kind |
 | --- | --- | --- |
-| pixel, dac8, colbuf, rampbuf, biasgen, sensecomp, lshv | xschem/*.sch (dac8.sch is written by scripts/gen_dac8.py) | leaf cells, netlisted by xschem |
-| pixel_array | spice/pixel_array.spice | 16 pixels with estimated line loads |
-| rowdrv, kickdrv | spice/rowdrv.spice | AZ and EM line drivers, KICK switch |
+| pixel, dac8, colbuf, rampbuf, biasgen, sensecomp, lshv | xschem/*.sch | leaf cells, netlisted by xschem |
+| pixel (layout) | layout/pixel.tcl | Magic Tcl with the kit's device generators, 20 x 20 um |
+| pixel_array | spice/pixel_array.spice, layout/pixel_array.tcl | 16 pixels in one column, drawn and extracted |
+| rowdrv, kickdrv | spice/rowdrv.spice | AZ, EM and ARM line drivers, KICK switch |
 | tamcolumn | spice/tamcolumn.spice (written by scripts/gen_tamcolumn.py) | top level |
 | tamseq | rtl/tamseq.sv, rtl/tamseq_cosim.sv | sequencer, run by Icarus inside ngspice (d_cosim) |
 
-The datasheet is doc/datasheet.md. doc/design_review.rst keeps the review of the plan, and doc/failures/ holds a short note on every design failure met so far.
+![Pixel layout](doc/pixel_layout.png) ![Pixel array layout](doc/pixel_array_layout.png)
+
+The pictures of the pixel and of the array are drawn from the GDS by scripts/plot_layout.py (`make plots`).
+
+Black needs its own step, because code 0 sits only half an LSB past the inverter's trip when emission starts. Before EM the sequencer steps KICK, arms every pixel's output latch with ARM, and writes every row that was written with code 0 once more. With the kick already up, that write lands the pixel's storage node a whole pedestal (47 mV) past its trip, the latch clears, and EM can no longer light the pixel. The datasheet gives the timing.
+
+The datasheet is doc/datasheet.md. doc/design_review.rst keeps the reviews of the plan and of its changes, doc/crossings.md the runs at the crossings of the specification's ranges, and doc/failures/ holds a short note on every design failure met so far.
 
 ## Results
 
-Every figure below was printed by one clean-clone run of `.ci/run` (`signoff run signoff/tamcolumn.toml`, SIGNOFF OPEN) on commit "Trim deck on the column's row drivers, kick driver and buffers", with this machine's 8 cores. It took 29 minutes of wall time. Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none from the extracted layout or the model.
+The figures below were printed by one clean-clone run of `.ci/run` on commit "One part holds the integration of the decks that take a pixel through its trip; the array bench takes its options from its configuration; documents cited by title", with this machine's 8 cores and an empty HOME. It took 28 minutes 32 seconds of wall time. Two earlier clean-clone runs, on commits "README and datasheet name the final clean-clone run" (29 minutes 56 seconds) and "Redrawn lshv, rampbuf and sensecomp keep their old device order, because the fast frame stopped again with the reordered netlists; fault patch regenerated" (43 minutes 45 seconds), printed the same figures. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF OPEN: every row that ran was met, and the rows that did not run are those of the parts not built yet (the model, the logic bench and reset test, the flow), all on signoff/pending.
+
+Rows on a pixel (column, column_black, testmode, pixel_mc, anode_drive, startup) come from the extracted layout: the column benches from the extracted array, the one-pixel benches from the extracted pixel, as each run's cells.spice shows (signoff's own table labels them "schematic" or "configured"). Every other block is simulated from its schematic. No figure comes from the model.
 
 | Row | Limit | tt | slow | fast | Status |
 | --- | --- | --- | --- | --- | --- |
-| pw_inl, pulse-width INL (% FS) | at most 1.5 | 0.204 | 0.120 | no figure | open: the fast frame stops at 54.6 us |
-| pw_sigma, mid-code sigma, 30 samples (% FS) | at most 3 | 0.183 | | | met |
-| pw_sigma_stretch (% FS) | at most 1.5 | 0.183 | | | met (stretch) |
-| colbuf_offset, sigma of 30 samples (mV) | at most 6 | 1.37 | | | met |
-| anode_high, drop at 100 nA (V) | at most 0.2 | | 0.0016 | | met |
-| testmode_flags, misflagged pixels | 0 | 0 | 0 | 0 | met |
-| testmode_outlier (% FS) | 10 to 11 | 10.65 | 10.71 | 10.63 | met |
-| testmode_near (% FS) | 3 to 4 | 3.59 | 3.57 | 3.51 | met |
-| column_power (uW) | at most 500 | 272.5 | | | met |
+| pw_inl, pulse-width INL (% FS) | at most 1.5 | 0.186 | 0.118 | 0.281 | met (extracted array) |
+| pw_sigma, mid-code sigma, 30 samples (% FS) | at most 3 | 0.239 | | | met (extracted pixel) |
+| pw_sigma_stretch (% FS) | at most 1.5 | 0.239 | | | met (stretch, extracted pixel) |
+| colbuf_offset, sigma of 30 samples (mV) | at most 6 | 1.37 | | | met (schematic) |
+| anode_high, drop at 100 nA (V) | at most 0.2 | | 0.0016 | | met (extracted pixel) |
+| testmode_flags, misflagged pixels | 0 | 0 | 0 | 0 | met (extracted array and pixel) |
+| testmode_outlier (% FS) | 10 to 11 | 10.68 | 10.69 | 10.25 | met (extracted array and pixel) |
+| testmode_near (% FS) | 3 to 4 | 3.64 | 3.58 | 3.46 | met (extracted array and pixel) |
+| column_power (uW) | at most 500 | 286.1 | | | met (extracted array) |
 | model_agreement (% FS) | at most 1 | | | | open: the model is not built yet |
-| function_typ, pixels within 2% FS | 16 | 16 | | | met |
-| function, pixels within 2% FS | 16 | 16 | 16 | no figure | open: the fast frame stops at 54.6 us |
-| colbuf_stability, phase margin (deg) | at least 50 | 79.1 | 79.8 | 78.4 | met |
-| rampbuf_stability, phase margin (deg) | at least 50 | 71.5 | 76.2 | 66.1 | met |
-| pixel_startup, first-pulse error (% FS) | at most 0.5 | 0.028 | 0.0001 | 0.022 | met |
-| logic_bench, logic_reset | 0 | | | | open: not built yet |
-| flow_setup, flow_hold, flow_route | | | | | open: not built yet |
-| colbuf_range, following span (mV), project row | at most 1 | 0.037 | 0.033 | 0.045 | met |
-| rampbuf_range, following span (mV), project row | at most 1 | 0.010 | 0.009 | 0.011 | met |
-| colbuf_settling, 0 to 255 and back (ns), project row | at most 600 | 263 | 288 | 238 | met |
+| function_typ, pixels within 2% FS | 16 | 16 | | | met (extracted array) |
+| function, pixels within 2% FS | 16 | 16 | 16 | 16 | met (extracted array) |
+| colbuf_stability, phase margin (deg) | at least 50 | 79.1 | 79.8 | 78.4 | met (schematic) |
+| rampbuf_stability, phase margin (deg) | at least 50 | 71.5 | 76.2 | 66.1 | met (schematic) |
+| pixel_startup, first-pulse error (% FS) | at most 0.5 | 0.012 | 0.001 | 0.022 | met (extracted pixel) |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | open: not built yet |
+| black_level, dark code-0 rows, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
+| black_stress, dark rows of 14, project row | at least 14 | 14 | 14 | 14 | met (extracted array) |
+| black_stress_lit, codes 1 and 2 lit, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
+| colbuf_range, following span (mV), project row | at most 1 | 0.037 | 0.033 | 0.045 | met (schematic) |
+| rampbuf_range, following span (mV), project row | at most 1 | 0.010 | 0.009 | 0.011 | met (schematic) |
+| colbuf_settling, 0 to 255 and back (ns), project row | at most 600 | 263 | 288 | 238 | met (schematic) |
 
-column_power is the average supply power from the bench over the span in which the test frame strobes the comparator every cycle while the ramp runs (cycles 845 to 1000 of the frame). The whole simulated test frame, row writes included, averages 212 uW at tt. The sequencer runs in Icarus, so its own power is not in either figure. A normal frame with OLED loads draws 208 uW at tt.
+signoff/pixel_array.toml, on the same run: drc, lvs and pex pass for pixel and pixel_array, pixel.area_um2 is 400 um2 (at most 400), the array bench gives 16 of 16 pixels at every corner, and its planted layout fault (row 0's row lines left open at the array edge) is caught by lvs. In signoff/tamcolumn.toml the planted circuit fault (the ramp buffer's nulling resistor drawn 4 um long in place of 40 um) is caught by rampbuf_stability.
+
+column_power is the average supply power over the span in which the test frame strobes the comparator every cycle while the ramp runs. The sequencer runs in Icarus, so its own power is not in it.
 
 The column bench of the same run gave these widths at tt, against the ideal (k - 0.5) x 156.25 ns:
 
 ![Anodes of one frame at tt](doc/column_anodes_tt.png)
 
-Every pulse lies above its ideal width, by 0.07 to 0.15 us (0.2 to 0.4% FS) at tt and 0.18 to 0.23 us (0.4 to 0.6% FS) at slow, which is the pixel's systematic error of trip lag and injection. Code 0 gives a 0.17 us pulse, because EM sets the anode before the slow first inverter has pulled Y low, and this is inside the 2% FS window.
+On the extracted array every pulse lies above its ideal width, by up to 1.23% FS at tt and slow and 1.28% FS at fast (worst_error_pct). The offset is nearly the same for every code, so INL stays under 0.3% FS. It comes from the extracted couplings of the global lines onto the storage node (ARMB, AZ and AZB about 0.15 to 0.18 fF each, KICK wiring 0.33 fF), and it is larger than the plan's 1% FS budget for systematic error, though inside the 2% FS window of the function rows. The code-0 anodes stay below 0.1 V all frame (0.075, 0.058 and 0.093 V at tt, slow and fast).
 
-The items still open are listed in signoff/pending, which `make test` prints after the run. The largest is numerical: at the fast corner the whole-column frame stops with "timestep too small" at 54.6 us, on an anode edge (doc/failures/column-timestep.md).
+The column and black-level frames run with gmin at 1e-10. Without it their fast-corner frames stopped with "timestep too small" as output latches of the extracted array cleared, and what fails to converge there is not known; the tt frame gave the same figures with and without it. The stop came back once when only the order of the devices in three block netlists changed, so it must be expected again after any netlist change. The failure note "Whole-column frame stopped with timestep too small" records every setting tried. The items still open are listed in signoff/pending, which `make test` prints after the run.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice 45 (with d_cosim and Icarus support), xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice 45 (with d_cosim and Icarus support), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine:
 
@@ -76,22 +89,27 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the netlists, the sequencer and the generated files, runs the unit tests, then `signoff run signoff/tamcolumn.toml` whole, and prints signoff/pending. CI runs .ci/run, which installs what is missing and then calls `make test`.
+`make test` builds the netlists, the layouts, the sequencer and the generated files, runs the unit tests, then `signoff run` whole on both configurations (signoff/pixel_array.toml, then signoff/tamcolumn.toml), and prints signoff/pending. CI runs .ci/run, which installs what is missing and then calls `make test`.
 
 | Target | What it does |
 | --- | --- |
 | `make` | builds everything, simulates the column at typical and plots its anodes into build/column_anodes.png |
+| `make layout` | the GDS of the pixel and the array in build/layout |
+| `make plots` | the layout pictures in doc/ |
 | `make sim-BENCH CORNER=slow` | one bench at one corner through `signoff sim` |
+| `make crossings` | every block's shortest bench at the crossings of the specification's ranges, outside CI (document "Crossings") |
 | `make unit` | the pytest tests of the measurement scripts |
 | `make test` | the whole check, as CI runs it |
 
 ## Benches
 
-Every bench is a plain ngspice deck under benches/, or a Python command bench that writes its own decks. All of them run the schematic netlists, because no block is drawn yet.
+Every bench is a plain ngspice deck under benches/, or a Python command bench that writes its own decks. Benches that hold a pixel run its extraction (the pixel or the whole array, as each run's cells.spice shows), and the other blocks run from their schematics. Every frame time of the benches comes from benches/timing.py, which reads the bench clock and tamseq's own parameters and writes benches/parts/timing.spice.
 
 | Bench | Holds | Figures |
 | --- | --- | --- |
-| column | whole column, one normal frame, OLED loads | pixels_ok, pw_inl_pct (measured by benches/pulses.py) |
+| column | whole column, one normal frame, OLED loads | pixels_ok, pw_inl_pct, black_pixels (measured by benches/pulses.py) |
+| column_black | whole column, fourteen code-0 rows around codes 1 and 2, cut 1 us after EM | black_pixels, lit_ok |
+| array_row (signoff/pixel_array.toml) | the extracted array alone, one code a row, bench row lines through 50 ohm | pixels_ok |
 | testmode | trim of two pixels' Cc on a one-pixel deck with the column's row driver, kick driver and buffers, then one test frame of the whole column with 0.3 pF loads | misflagged, outlier_off_pct, near_off_pct, column_uw |
 | pixel_mc | dac8 at code 128, colbuf, rampbuf, biasgen, one pixel and its row driver | pw_mid_pct, 30 mismatch samples |
 | anode_drive | one pixel sourcing 100 nA | vdrop_v |

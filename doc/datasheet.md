@@ -2,7 +2,7 @@
 
 tamcolumn drives one column of sixteen tandem-OLED pixels with pulse-width modulation. Each pixel turns the code written during its row into an anode pulse of up to 40 us, timed by a shared ramp, and a test mode reads every pixel's edge back through a clocked comparator before the OLED stack is deposited.
 
-Every figure on this page comes from ngspice on the schematic netlists (no block is drawn yet), and names the bench that made it. The results table in the README holds the sign-off figures of the last CI run.
+Every figure on this page comes from ngspice and names the bench that made it. The pixel and the sixteen-pixel array are drawn and extracted; the column figures below come from their extraction, and the other blocks from their schematics, as each figure says. The results table in the README holds the sign-off figures of the last CI run.
 
 ## Pins
 
@@ -13,7 +13,7 @@ Every figure on this page comes from ngspice on the schematic netlists (no block
 | VSS | supply | 0 V | ground |
 | VREFH, VREFL | input | 2.0 V, 0.8 V | ends of the data DAC's string and the two levels of the KICK line |
 | IBIAS | input | 5 uA into the pin | bias of both buffers, mirrored 1:1 to each |
-| RAMP_IN | input | 0.756 V to 1.986 V | emission ramp from the bench, 30 mV/us |
+| RAMP_IN | input | 0.740 V to 1.985 V | emission ramp from the bench, 30 mV/us from 0.5 us before EM |
 | CLK | input | VDDL | 25 MHz bench clock |
 | RST_N | input | VDDL | asynchronous reset of the sequencer, active low |
 | FRAME | input | VDDL | a rising edge starts a 60 us frame |
@@ -32,11 +32,18 @@ A frame starts at the first rising CLK edge that sees FRAME high. Times below co
 | k us, k = 0 to 15 | DATA is taken and WR[k] and AZ rise |
 | k us + 880 ns | AZ falls, so the pixel's storage node is isolated |
 | k us + 920 ns | WR[k] falls and the pixel's coupling capacitor moves to the ramp line |
-| 17 us | EM rises and KICK steps from VREFL to VREFH, and the bench starts the ramp |
+| 16.00 us | KICK steps from VREFL to VREFH, and the data path goes to code 0 |
+| 16.32 us | ARM rises, which arms every pixel's output latch |
+| 16.36 to 16.48 us | black write: WR of every row that was written with code 0 |
+| 16.50 us | the bench ramp leaves its hold level |
+| 17 us | EM rises as the ramp passes its start level |
 | 58 us | EM falls and KICK returns to VREFL |
+| 58.04 us | ARM falls, which resets the latches |
 | 60 us | earliest next FRAME |
 
-The bench holds the ramp at 0.8 V + 2.34 mV - 46.55 mV = 0.7558 V until EM rises. The 46.55 mV is the pixel's kick pedestal, 1.2 V x Ck/Cc with Ck = 2.13 fF and Cc = 54.96 fF. Code k gives a data voltage of 0.8 V + k x 4.6875 mV and an ideal pulse of (k - 0.5) x 156.25 ns, or none for code 0.
+Code k gives a data voltage of 0.8 V + k x 4.6875 mV and an ideal pulse of (k - 0.5) x 156.25 ns, or none for code 0. The ramp must pass 0.8 V + 2.34 mV - 46.94 mV = 0.7554 V when EM rises and climb at 30 mV/us. The 46.94 mV is the pixel's kick pedestal, 1.2 V x Ck/Cc with Ck = 2.15 fF (1.14 x 1.15 um) and Cc = 54.96 fF (6 x 6 um). The bench holds the ramp 15 mV lower (0.7404 V) from the end of one emission until 0.5 us before the next EM, so every lit pixel is at least 17 mV short of its trip while the latches are armed.
+
+Black does not rest on the analog comparison. The sequencer keeps a flag for every row written with code 0 and writes those rows once more while their latches are armed. With the kick already up, that write lands the storage node a whole pedestal past the inverter's trip, the latch clears, and EM can no longer set that anode. Codes 1 and up are left to the ramp as usual, so a column whose early offset (buffer offsets and the pixel's systematic error) exceeds the ideal pulse of code 1 (78 ns, 2.3 mV of ramp) shows code 1 as black. The error is then at most that pulse, 0.2% FS.
 
 ## Test mode
 
@@ -46,7 +53,7 @@ With TEST high at the frame start, every row is written with code 128, so every 
 
 | Block | Design | Current at typical |
 | --- | --- | --- |
-| pixel | auto-zeroed self-biased inverter (0.3/7 um PMOS, 0.3/10 um NMOS), 6 x 6 um MIM coupling capacitor, 1.14 x 1.14 um kick capacitor, EM-set clear latch and output inverter | 1.0 uA trip current |
+| pixel | auto-zeroed self-biased inverter (0.3/7 um PMOS, 0.3/10 um NMOS), 6 x 6 um MIM coupling capacitor, 1.14 x 1.15 um kick capacitor, clear latch armed by ARMB, output gate set by EM, output inverter; drawn on a 20 x 20 um pitch | 1.0 uA trip current |
 | dac8 | 256 rppd units of 1 x 3.6 um (about 1 kohm), NMOS tree on the lower half, PMOS tree in an n-well on VREFH on the upper half, transmission gates at the root | 4.7 uA string current |
 | colbuf | folded cascode in unity gain, PMOS pair 50/1 um with ng=5 in its own n-well, 77.7 dB loop gain, 7.8 MHz unity gain | 20 uA plus its 5 uA bias |
 | rampbuf | two-stage Miller in unity gain, PMOS pair 100/2 um with ng=10, 20.7 kohm rppd and 2 pF MIM compensation | 14.7 uA plus its 5 uA bias |
@@ -56,28 +63,30 @@ With TEST high at the frame start, every row is written with code 128, so every 
 
 ## Column figures
 
-These come from the clean-clone CI run that the README's results table quotes, on the schematic.
+These come from the clean-clone CI run that the README's results table quotes (commit "One part holds the integration of the decks that take a pixel through its trip; the array bench takes its options from its configuration; documents cited by title", 28 minutes 32 seconds on 8 cores), with the pixel array and the pixel extracted and the other blocks from their schematics.
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| Pixels within 2% FS of the ideal width, of 16 | column | 16 | 16 | frame stops at 54.6 us |
-| Pulse-width INL (% FS) | column | 0.204 | 0.120 | |
-| Worst pulse error (% FS) | column | 0.375 | 0.565 | |
-| Pulse-width sigma at code 128, 30 samples (% FS) | pixel_mc | 0.183 | | |
+| Pixels within 2% FS of the ideal width, of 16 | column | 16 | 16 | 16 |
+| Pulse-width INL (% FS) | column | 0.186 | 0.118 | 0.281 |
+| Worst pulse error (% FS) | column | 1.23 | 1.22 | 1.28 |
+| Highest code-0 anode in the frame (V) | column | 0.075 | 0.058 | 0.093 |
+| Dark code-0 rows of 14 beside codes 1 and 2 | column_black | 14 | 14 | 14 |
+| Pulse-width sigma at code 128, 30 samples (% FS) | pixel_mc | 0.239 | | |
 | Test-mode misflagged pixels | testmode | 0 | 0 | 0 |
-| Outlier and near pixel offsets (% FS) | testmode | 10.65, 3.59 | 10.71, 3.57 | 10.63, 3.51 |
-| Coupling capacitor side of the outlier and near pixels (um) | testmode | 3.166, 4.396 | 3.139, 4.378 | 3.214, 4.459 |
-| Power while strobing, ramp running (uW) | testmode | 272.5 | 212.0 | 387.6 |
-| Power of a normal frame with OLED loads (uW) | column | 208.1 | | |
+| Outlier and near pixel offsets (% FS) | testmode | 10.68, 3.64 | 10.69, 3.58 | 10.25, 3.46 |
+| Coupling capacitor side of the outlier and near pixels (um) | testmode | 2.804, 4.149 | 2.826, 4.169 | 2.801, 4.144 |
+| Power while strobing, ramp running (uW) | testmode | 286.1 | 218.4 | 415.2 |
+| Power of a normal frame with OLED loads (uW) | column | 211.0 | 176.9 | 258.0 |
 
 ## Block figures
 
-Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER`, or by ngspice on a copy of its deck, on the schematic while the blocks were designed. The CI run repeated each bench that a row reads at the corners that the row names (anode_drive at slow, colbuf_offset at tt, the others at all three) and printed the same values to the digits shown. The decision time, shifter delay and pixel_tran figures were not repeated there.
+Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER`, or by ngspice on a copy of its deck, on the schematic while the blocks were designed. The CI run repeated each bench that a row reads at the corners that the row names (colbuf_offset at tt, the others at all three) and printed the same values to the digits shown. The decision time, shifter delay and pixel_tran figures were not repeated there.
+
+The pixel's own rows ran in the same CI run on the extracted pixel: the anode drops 0.0016 V from VDD at 100 nA (anode_drive, slow), and the first pulse after power-up lies within 0.012, 0.001 and 0.022% FS of a settled pulse at tt, slow and fast (startup).
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
-| Anode drop from VDD at 100 nA (V) | anode_drive | 0.0012 | 0.0016 | 0.0010 |
-| First-pulse error after power-up (% FS) | startup | 0.028 | 0.0001 | 0.022 |
 | Column buffer offset sigma, 30 samples (mV) | colbuf_offset | 1.37 | 1.35 | 1.39 |
 | Column buffer phase margin (deg) | colbuf_ac | 79.1 | 79.8 | 78.4 |
 | Column buffer following span, 0.8 to 2.0 V (mV) | colbuf_follow | 0.037 | 0.033 | 0.045 |

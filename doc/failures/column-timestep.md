@@ -4,4 +4,18 @@ The first whole-column frames stopped during the row writes with "timestep too s
 
 With the glitches gone, frames still stopped at an anode edge soon after EM, with the trouble reported in the diode of an OLED model. The stop moved with the corner, the method and the solver: gear with KLU failed at the fast corner (17.3 us), trapezoidal integration with KLU at the slow corner (17.4 us), and with SPARSE at 19.8 us, while 50 Newton iterations a point did not help. The bulk unit of the OLED model was written as K max(V, 0)^m, which has no conductance at all once a Newton step takes V below zero, and the unit's inner nodes then hang on 10 Tohm resistors. We wrote the law on a smooth maximum 1 mV wide, which changes the off current by about 1e-5 relative, and the slow frame then ran through with KLU. The column and testmode decks also set `method=trap reltol=1e-3` on their own, while every other bench keeps gear at reltol 1e-4 from the configuration. A deck's own `.option` line overrides the configuration's, which we checked with ngspice's `option` command. Gear and trapezoidal runs at tt gave INL of 0.218% and 0.205% FS, so the method moves a figure by about 0.01% FS.
 
-This is not closed. In the clean-clone CI run the tt and slow frames ran through, but the fast frame stopped at 54.6 us, on the falling edge of the code-240 anode, again with the trouble reported in the OLED model of row 0. Until it is found, function and pw_inl have no figure at the fast corner and stay on the pending list.
+In the first clean-clone CI run the tt and slow frames ran through, but the fast frame stopped at 54.6 us, on the falling edge of the code-240 anode, again with the trouble reported in the OLED model of row 0. The cause was in the model: the node between the two units of the stack had no capacitance at all, and with the stack off it hung on about 1e-13 S, so it was algebraic and the solver lost it while another anode fell. A tandem stack has a geometric capacitance per unit, so each unit now carries 2 cp, which keeps cp in series. The fast frame then runs through.
+
+We then tried the column deck on the configuration's own options (gear, reltol 1e-4, KLU) without its `.option` line. At fast it stopped with "timestep too small" at 5.08 us, reported on the logic line of AZ, between the sequencer's bridge and its level shifter. With the black write in the sequence, the fast frame on trapezoidal integration at reltol 1e-3 stopped again, at 27.1 us and, with gmin raised to 1e-11, at 32.1 us, each time in the diode of a black row's OLED model while another anode fell. On the extracted array, gear at reltol 1e-3 stopped at all three corners, and gear with abstol 1e-11 still stopped at slow (32.4 us) and in the black-level frame at fast (16.6 us, as the black write began). A dark stack carries only 30 pA through a diode and a bulk unit whose time constants are milliseconds, so a current tolerance of 1 pA is tight there.
+
+Two changes closed it. The OLED's diode law is written out as a B source, which gave the slow frame that stopped as a SPICE diode a clean run, and the column, black-level and testmode decks set `method=trap reltol=1e-3 abstol=1e-11`. With both, the whole-column frame ran at slow and the black-level frame at fast on the extracted array, and the trapezoidal setting had also run the fast frame through on the schematic. The testmode bench's one-pixel trim deck, once it ran the extracted pixel, stopped the same way at 36 us under the configuration's options (reported on VDD while the near pixel's anode fell), so it takes the same line as its test frame.
+
+The first clean-clone run with the extracted array then stopped three frames at tt and fast: the whole-column frame at tt (37.5 us) and fast (55.0 us) as a code-128 or code-255 anode fell, and the black-level frame at tt at 16.59 us, just after the black write raised fourteen WR lines at once. One of pixel_mc's 30 samples also stopped at the trip, on the configuration's options. The sequencer's bridges gave its lines 0.2 ns edges. With 1 ns edges, which a 1.2 V gate gives into a wire, the black-level frame ran through at tt with either method, but the whole-column frame at tt only with gear (trapezoidal stopped at 17.7 us). The column, black-level, testmode and pixel_mc decks therefore set `method=gear reltol=1e-3 abstol=1e-11`, and the pixel_mc sample ran through with it.
+
+The first clean-clone run with those settings still stopped both fast frames, the whole-column frame at 48.9 us and the black-level frame at 16.59 us, each with "cause unrecorded". In both the step fell from 1.2 ns to 2.5e-20 s by eighths, the cut that follows a failed Newton solve, so Newton failed at every step size, even where every capacitor pins its node. A copy of the black-level deck at fast, run from 16.54 to 16.6 us with every node saved, showed nothing moving at the stop but the output latches of the fourteen black rows, which the black write was clearing (CLR rising through 1.1 V in each). The whole-column frame stopped just before row 15's anode (code 200) fell, that is, as its latch cleared.
+
+One change at a time on that copy: with every OLED load replaced by 20 fF, without the B source that sums the supply power, and with both gone, the stop came at the same 16.5916 us, so neither the OLED model nor any B source is its cause. Trapezoidal integration (16.5922 us) and 100 Newton iterations a point (16.5916 us) stopped too. The OLED diode as a SPICE diode, Sparse 1.3 in place of KLU, and gmin at 1e-10 ran through, and gmin at 1e-10 also ran through the copy with neither the OLED loads nor the power source. Sparse 1.3 in the column and black-level decks then ran five of the six frames (both benches at three corners) but stopped the whole-column frame at tt at 37.52 us, again as a latch cleared (row 13, code 128). With gmin at 1e-10 and KLU all six ran through (`signoff sim signoff/tamcolumn.toml column column_black --corner tt,slow,fast -j 6`): 16 of 16 pixels, INL 0.186, 0.118 and 0.281% FS at tt, slow and fast, 2 of 2 black rows, and 14 of 14 black rows with 2 of 2 lit in the black-level frame.
+
+We have not found what fails to converge. The message names no node and no device, so the failed test was one that records neither; the kit's MOS and rppd models are OpenVAF builds with no limiting, and the kit's rppd model uses gmin only in its junction terms, which its source says a poly resistor does not have. gmin at 1e-10 does not move the figures: the tt frame gave INL 0.186% FS and a worst error of 1.23% FS both with it and without it. The column and black-level decks set it; the testmode decks, which ran at every corner without it, do not.
+
+The stop depends on the order of the devices in the netlist. When biasgen, colbuf, lshv, rampbuf and sensecomp were redrawn with wires, xschem wrote the devices of the last three in a new order, with the same devices, nets and parameters. The next clean-clone run stopped the fast whole-column frame again, at 47.53 us, with the same "cause unrecorded". The instances in those three schematics were put back in their old order, so their netlists are again the same text as before, and the frames run as they did. Any change to a netlist in the column, even one that keeps the circuit, can therefore bring the stop back, and the fix is still to be found.
