@@ -21,7 +21,7 @@ The pixel figures (pixel_tran, anode_drive) come from the extracted pixel layout
 make crossings        # signoff run crossings/tamcolumn_crossings.toml
 ```
 
-on commit "Pixel and dac8 drawn with wires, pixel and array laid out in Magic Tcl, benches on the extracted array, black-level bench, crossings configuration". It ended with SIGNOFF PASS, 13 of 13 rows met.
+on commit "Corners closed, code 0 black, pixel and array drawn and extracted", in the clean clone of the CI run that the README quotes. It ended with SIGNOFF PASS, 13 of 13 rows met, in 21 seconds on 8 cores. An earlier run on the same sources, before they were committed, printed the same table.
 
 | Bench | Figure | slow_cold | fast_hot | ff_wcs_hot | ss_bcs_cold | Limit | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |

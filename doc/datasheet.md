@@ -63,7 +63,7 @@ With TEST high at the frame start, every row is written with code 128, so every 
 
 ## Column figures
 
-These come from the clean-clone CI run that the README's results table quotes (commit "One part holds the integration of the decks that take a pixel through its trip; the array bench takes its options from its configuration; documents cited by title", 28 minutes 32 seconds on 8 cores), with the pixel array and the pixel extracted and the other blocks from their schematics.
+These come from the clean-clone CI run that the README's results table quotes (commit "Corners closed, code 0 black, pixel and array drawn and extracted", 28 minutes 9 seconds on 8 cores), with the pixel array and the pixel extracted and the other blocks from their schematics.
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -81,7 +81,7 @@ These come from the clean-clone CI run that the README's results table quotes (c
 
 ## Block figures
 
-Each figure below was printed by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER`, or by ngspice on a copy of its deck, on the schematic while the blocks were designed. The CI run repeated each bench that a row reads at the corners that the row names (colbuf_offset at tt, the others at all three) and printed the same values to the digits shown. The decision time, shifter delay and pixel_tran figures were not repeated there.
+Each figure below was printed on the commit of the CI run, in its clean clone, either by that CI run (colbuf_offset at tt, colbuf_ac, colbuf_follow, colbuf_settle, rampbuf_ac and rampbuf_follow at all three corners) or by `signoff sim signoff/tamcolumn.toml BENCH --corner CORNER` after it (colbuf_offset at slow and fast, sensecomp_tran, lshv_tran, pixel_tran and dac8_inl, which no row of the configuration reads, so CI does not run them). pixel_tran runs the extracted pixel; every other bench here runs its block's schematic.
 
 The pixel's own rows ran in the same CI run on the extracted pixel: the anode drops 0.0016 V from VDD at 100 nA (anode_drive, slow), and the first pulse after power-up lies within 0.012, 0.001 and 0.022% FS of a settled pulse at tt, slow and fast (startup).
 
@@ -96,6 +96,6 @@ The pixel's own rows ran in the same CI run on the extracted pixel: the anode dr
 | Ramp buffer tracking lag at 30 mV/us (mV) | rampbuf_follow | 1.40 | 1.46 | 1.39 |
 | Comparator decision time (ns) | sensecomp_tran | 1.33 | 1.91 | 1.09 |
 | Level shifter delay, worst edge (ns) | lshv_tran | 1.05 | 1.39 | 0.89 |
-| Pixel pulse error at code 128, one pixel (% FS) | pixel_tran | 0.49 | 0.54 | 0.42 |
+| Pixel pulse error at code 128, one pixel (% FS) | pixel_tran | 1.04 | 1.09 | 1.09 |
 
-The pixel's systematic error stays between 0.40 and 0.62% FS over the crossings of process, supply and temperature that were run on pixel_tran (sf, fs, ff at 3.0 V and 70 C with either passive corner, ss at 3.0 V and 70 C). dac8's INL from dac8_inl is under 0.02 LSB at every corner, and 0.11 to 0.23 LSB over six mismatch seeds.
+On the extracted pixel, pixel_tran puts codes 1, 128 and 255 between 1.00 and 1.11% FS above their ideal widths at the three corners, and between 0.90 and 1.13% FS at the crossings of process, supply, temperature and passives (the crossings table, `make crossings`). dac8's INL from dac8_inl is at most 0.020 LSB at the three corners, and 0.12 to 0.23 LSB over six mismatch samples at tt (`signoff sim signoff/tamcolumn.toml dac8_inl --corner tt --samples 6`).
