@@ -10,6 +10,15 @@ pixel array alone, one frame with a different code in every row
 .param code0=1 code1=255 code2=2 code3=254 code4=127 code5=128 code6=32 code7=224
 .param code8=64 code9=192 code10=96 code11=160 code12=16 code13=240 code14=8 code15=200
 
+* the same codes, and the ramp's LSB time, for the measures below
+.csparam code0={code0} code1={code1} code2={code2} code3={code3} code4={code4} code5={code5}
+.csparam code6={code6} code7={code7} code8={code8} code9={code9} code10={code10} code11={code11}
+.csparam code12={code12} code13={code13} code14={code14} code15={code15}
+.csparam lsb_time={lsb / ramp_slope}
+
+* to a microsecond after EM falls
+.tran 10n {em_stop + 1u}
+
 * data line, each code set one clock cycle before its row's write
 V_column_data column_data_source 0 PWL(0 {vrefl + code0*lsb}
 + {1*row_time - cycle} {vrefl + code0*lsb} {1*row_time - cycle + edge} {vrefl + code1*lsb}
@@ -92,11 +101,11 @@ C_sense sense 0 100f
 set num_threads=1
 save vdd v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7)
 + v(anode8) v(anode9) v(anode10) v(anode11) v(anode12) v(anode13) v(anode14) v(anode15)
-* EM falls at 58 us
-tran 10n 59u
+run
 
 let half = v(vdd)[0] / 2
-compose codes values 1 255 2 254 127 128 32 224 64 192 96 160 16 240 8 200
+* a pixel is within 2% FS of its code's width (code - 1/2) LSB, FS being 256 LSB
+let full_scale = 256 * lsb_time
 let pixels_ok = 0
 let worst_error = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -109,9 +118,9 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if first = 0 & changes gt 1.5 & changes lt 2.5
     meas tran t_on when v(anode$row)=half rise=1
     meas tran t_off when v(anode$row)=half fall=1
-    let code = codes[$row]
-    let width_error = abs(t_off - t_on - (code - 0.5) * 156.25e-9)
-    if width_error le 0.8e-6
+    let code = code$row
+    let width_error = abs(t_off - t_on - (code - 0.5) * lsb_time)
+    if width_error le 0.02 * full_scale
       let pixels_ok = pixels_ok + 1
     end
     if width_error gt worst_error
@@ -119,7 +128,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
-let worst_error_pct = 100 * worst_error / 40e-6
+let worst_error_pct = 100 * worst_error / full_scale
 echo "pixels_ok = $&pixels_ok"
 echo "worst_error_pct = $&worst_error_pct"
 .endc

@@ -31,11 +31,9 @@ STROBE_START = timing.STROBE_START
 STROBE_STOP = timing.STROBE_STOP
 RUN_END = STROBE_STOP + 1e-6
 
-# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge; Ck is 1.14 x 1.15 um, the smallest
-# plate that meets the kit's minimum MIM area
+# cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
 MIM_AREA_FF = 1.5
 MIM_EDGE_FF = 0.04
-KICK_PLATE = (1.14, 1.15)
 
 
 class BenchError(Exception):
@@ -63,14 +61,20 @@ def subcircuit(netlist, name):
 COUPLING_LINE = r"^(X\S*\s+P\s+X\s+cap_cmim)((?:\s+[wl]=[\d.]+u){2})"
 
 
-def coupling_side(pixel_text):
-    match = re.search(COUPLING_LINE, pixel_text, re.M | re.I)
+def mim_plate(pixel_text, top, bottom):
+    """Width and length in um of the pixel's cap_cmim from net top to net bottom."""
+    pattern = rf"^X\S*\s+{top}\s+{bottom}\s+cap_cmim((?:\s+[wl]=[\d.]+u){{2}})"
+    match = re.search(pattern, pixel_text, re.M | re.I)
     if not match:
-        raise BenchError("no cap_cmim from P to X in the pixel")
-    size = dict(re.findall(r"([wl])=([\d.]+)u", match.group(2).lower()))
+        raise BenchError(f"no cap_cmim from {top} to {bottom} in the pixel")
+    size = dict(re.findall(r"([wl])=([\d.]+)u", match.group(1).lower()))
     if set(size) != {"w", "l"}:
-        raise BenchError("the coupling capacitor needs w and l")
-    width, length = float(size["w"]), float(size["l"])
+        raise BenchError(f"the cap_cmim from {top} to {bottom} needs w and l")
+    return float(size["w"]), float(size["l"])
+
+
+def coupling_side(pixel_text):
+    width, length = mim_plate(pixel_text, "P", "X")
     if abs(width - length) > 1e-9:
         raise BenchError("the coupling capacitor is not square")
     return width
@@ -148,7 +152,7 @@ def trim(folder, header, netlist, pixel_text):
     """Coupling-capacitor sides that put a pixel's edge the target share of FS early."""
     nominal_side = coupling_side(pixel_text)
     nominal = one_pixel_width(folder, header, netlist, "", "pixel", "trim_nominal")
-    kick_ff = mim_ff(*KICK_PLATE)
+    kick_ff = mim_ff(*mim_plate(pixel_text, "KICK", "X"))
     inverse_nominal = 1 / mim_ff(nominal_side)
     sides, offsets = {}, {}
     for label, target in (("outlier", OUTLIER_TARGET_PCT), ("near", NEAR_TARGET_PCT)):

@@ -36,6 +36,12 @@ def test_missing_coupling_capacitor_fails():
         testmode.pixel_variant(broken, "pixel_near", 4)
 
 
+def test_kick_plate_is_read_from_the_pixel():
+    assert testmode.mim_plate(PIXEL, "KICK", "X") == (1.14, 1.15)
+    with pytest.raises(testmode.BenchError):
+        testmode.mim_plate(PIXEL.replace("XC_k KICK X", "XC_k KICK Z"), "KICK", "X")
+
+
 def test_subcircuit_is_found_or_fails():
     netlist = "* cells\n" + PIXEL + ".subckt other A\n.ends\n"
     assert testmode.subcircuit(netlist, "pixel").startswith(".subckt pixel ")
@@ -93,6 +99,10 @@ def test_extracted_pixel_reads_either_order():
     variant = testmode.pixel_variant(EXTRACTED_PIXEL, "pixel_near", 4.25)
     assert "X16 p x cap_cmim w=4.250u l=4.250u" in variant
     assert "X10 KICK x cap_cmim l=1.15u w=1.14u" in variant
+
+
+def test_extracted_kick_plate_reads_either_order():
+    assert testmode.mim_plate(EXTRACTED_PIXEL, "KICK", "X") == (1.14, 1.15)
 
 
 def test_extracted_array_resizes_only_its_two_rows():
