@@ -37,7 +37,7 @@ The datasheet is doc/datasheet.md. doc/design_review.rst keeps the reviews of th
 
 ## Results
 
-The figures below were printed by one clean-clone run of `.ci/run` on commit "Corners closed, code 0 black, pixel and array drawn and extracted", with this machine's 8 cores and an empty HOME. It took 28 minutes 9 seconds of wall time. Earlier clean-clone runs of the same sources, before they were committed in one piece, printed the same figures in 28 to 44 minutes. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF OPEN: every row that ran was met, and the rows that did not run are those of the parts not built yet (the model, the logic bench and reset test, the flow), all on signoff/pending.
+The figures below were printed by one clean-clone run of `.ci/run` on commit "Corners closed, code 0 black, pixel and array drawn and extracted", with this machine's 8 cores and an empty HOME. It took 28 minutes 9 seconds of wall time. A second clean-clone run, on commit "Array bench and test-mode trim take their facts from one place", printed the same figures in 29 minutes 47 seconds. Earlier clean-clone runs of the same sources, before they were committed in one piece, printed the same figures in 28 to 44 minutes. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF OPEN: every row that ran was met, and the rows that did not run are those of the parts not built yet (the model, the logic bench and reset test, the flow), all on signoff/pending.
 
 Rows on a pixel (column, column_black, testmode, pixel_mc, anode_drive, startup) come from the extracted layout: the column benches from the extracted array, the one-pixel benches from the extracted pixel, as each run's cells.spice shows (signoff's own table labels them "schematic" or "configured"). Every other block is simulated from its schematic. No figure comes from the model.
 
