@@ -20,7 +20,7 @@ ANALOG := signoff/pixel_array.toml
 # a failed xschem run must not leave a netlist that make takes as current
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl generated layout plots test unit sim-% crossings clean
+.PHONY: all netlists rtl generated layout plots test unit sim-% crossings images clean
 
 all: netlists rtl generated layout
 	signoff sim $(CONFIG) column --corner tt
@@ -88,6 +88,14 @@ test: netlists rtl generated layout unit
 # Every block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists generated layout
 	signoff run crossings/tamcolumn_crossings.toml
+
+# The column frame on three seeded images, five frames side by side, outside CI. A frame that
+# stops is a listed miss in the table, so the table is written whatever the verdict.
+IMAGES_RUN ?= the run of this checkout
+images: netlists rtl generated layout
+	cd benches && $(PYTHON) images.py ../build/images
+	signoff run images/tamcolumn_images.toml; \
+	$(PYTHON) scripts/images_table.py build/signoff/tamcolumn_images "$(IMAGES_RUN)" doc/images.md
 
 clean:
 	rm -rf build

@@ -37,9 +37,22 @@ xbuf data_in data nbias vdd 0 colbuf
 xline data 0 cap_cmim w=23.1u l=23.1u
 xwire data 0 cparasitic c=200f
 
+* A second DAC and buffer, on references and bias of their own, drive the extracted array alone, the
+* lightest load
+vrefh_line refh_line_source 0 2.0
+rrefh_line refh_line_source vrefh_line 50
+vrefl_line refl_line_source 0 0.8
+rrefl_line refl_line_source vrefl_line 50
+xdac_line vrefh_line vrefl_line b7 b6 b5 b4 b3 b2 b1 b0 bb7 bb6 bb5 bb4 bb3 bb2 bb1 bb0 line_in vdd 0 dac8
+ibias_line vdd ibias_line 5u
+xbias_line ibias_line nbias_line nbias_ramp_line vdd 0 biasgen
+xramp_diode_line nbias_ramp_line nbias_ramp_line 0 0 sg13_hv_nmos w=4u l=8u ng=1 m=1
+xbuf_line line_in data_line nbias_line vdd 0 colbuf
+.include benches/parts/data_line.spice
+
 .control
 set num_threads=1
-save v(data) v(data_in)
+save v(data) v(data_in) v(data_line)
 tran 1n 2100n 0 2n
 
 * rising step
@@ -54,8 +67,20 @@ let error_down = abs(v(data) - final_down)
 meas tran last_down when error_down=2.34m cross=last from=1100n to=2090n
 let settle_down_ns = (last_down - 1100n) * 1e9
 
-let settle_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_ns)) / 2
-print final_up final_down settle_up_ns settle_down_ns settle_ns
+* the same steps on the extracted line
+meas tran line_final_up find v(data_line) at=1090n
+let line_error_up = abs(v(data_line) - line_final_up)
+meas tran line_last_up when line_error_up=2.34m cross=last from=100n to=1090n
+let line_up_ns = (line_last_up - 100n) * 1e9
+meas tran line_final_down find v(data_line) at=2090n
+let line_error_down = abs(v(data_line) - line_final_down)
+meas tran line_last_down when line_error_down=2.34m cross=last from=1100n to=2090n
+let line_down_ns = (line_last_down - 1100n) * 1e9
+
+let lumped_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_ns)) / 2
+let line_ns = (line_up_ns + line_down_ns + abs(line_up_ns - line_down_ns)) / 2
+let settle_ns = (lumped_ns + line_ns + abs(lumped_ns - line_ns)) / 2
+print final_up final_down settle_up_ns settle_down_ns line_up_ns line_down_ns settle_ns
 .endc
 
 .end

@@ -94,16 +94,16 @@ def pixel_ok(code, widths):
     return len(widths) == 1 and abs(widths[0] - ideal_width(code)) <= PIXEL_TOLERANCE
 
 
-def inl_pct(codes, widths):
-    """Worst distance from the line through codes 1 and 255, in % of full scale."""
+def inl_pct(codes, widths, low=1, high=255):
+    """Worst distance from the line through codes low and high, in % of full scale."""
     single = {}
     for code, pixel_widths in zip(codes, widths):
         if code >= 1 and len(pixel_widths) == 1 and np.isfinite(pixel_widths[0]):
             single.setdefault(code, pixel_widths[0])
-    if 1 not in single or 255 not in single:
-        raise MeasurementError("codes 1 and 255 need one complete pulse each for the INL line")
-    slope = (single[255] - single[1]) / 254
-    worst = max(abs(width - (single[1] + slope * (code - 1))) for code, width in single.items())
+    if low not in single or high not in single:
+        raise MeasurementError(f"codes {low} and {high} need one complete pulse each for the INL line")
+    slope = (single[high] - single[low]) / (high - low)
+    worst = max(abs(width - (single[low] + slope * (code - low))) for code, width in single.items())
     return 100 * worst / FULL_SCALE
 
 
@@ -130,9 +130,10 @@ def anode_pulses(time, signals, rows, vdd):
 def column_figures(time, signals, codes, vdd):
     widths, peaks = anode_pulses(time, signals, len(codes), vdd)
     black_pixels, black_peak = black_figures(codes, peaks, vdd)
+    lit = [code for code in codes if code >= 1]
     figures = {
         "pixels_ok": sum(pixel_ok(code, pixel) for code, pixel in zip(codes, widths)),
-        "pw_inl_pct": inl_pct(codes, widths),
+        "pw_inl_pct": inl_pct(codes, widths, min(lit), max(lit)),
         "black_pixels": black_pixels,
         "black_peak_v": black_peak,
     }
@@ -152,11 +153,16 @@ def black_stress_figures(time, signals, codes, vdd):
 
 
 def main(arguments):
+    from images import IMAGE_SEEDS, image_codes
+
     benches = {"column": (COLUMN_CODES, column_figures), "black": (BLACK_CODES, black_stress_figures)}
-    if len(arguments) != 1 or arguments[0] not in benches:
-        print("usage: pulses.py column|black", file=sys.stderr)
+    if len(arguments) == 2 and arguments[0] == "image" and arguments[1] in IMAGE_SEEDS:
+        codes, figures_of = image_codes(IMAGE_SEEDS[arguments[1]]), column_figures
+    elif len(arguments) == 1 and arguments[0] in benches:
+        codes, figures_of = benches[arguments[0]]
+    else:
+        print("usage: pulses.py column|black|image NAME", file=sys.stderr)
         return 2
-    codes, figures_of = benches[arguments[0]]
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

@@ -75,6 +75,30 @@ def test_inl_needs_its_end_codes():
         pulses.inl_pct([1, 128], [[1e-7], [2e-5]])
 
 
+def test_inl_line_through_other_end_codes():
+    # Codes 2 and 253 on a line 0.1 us long, code 100 0.3 us off it: the line through codes 2
+    # and 253 leaves 0.3 us at code 100, where a line through 1 and 255 would not exist.
+    codes = [2, 253, 100]
+    widths = {code: pulses.ideal_width(code) + 0.1e-6 for code in codes}
+    widths[100] += 0.3e-6
+    inl = pulses.inl_pct(codes, [[widths[code]] for code in codes], 2, 253)
+    assert inl == pytest.approx(100 * 0.3e-6 / 40e-6, rel=1e-6)
+    with pytest.raises(pulses.MeasurementError):
+        pulses.inl_pct(codes, [[widths[code]] for code in codes])
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 17])
+def test_seeded_image_holds_its_cases(seed):
+    import images
+
+    codes = images.image_codes(seed)
+    assert len(codes) == 16 and all(0 <= code <= 255 for code in codes)
+    assert codes.count(0) == 1 and codes.count(255) == 1
+    assert abs(codes.index(0) - codes.index(255)) == 1
+    assert 1 in codes or 2 in codes
+    assert images.image_codes(seed) == codes
+
+
 def test_column_frame_from_file(tmp_path):
     widths = [pulses.ideal_width(code) for code in pulses.COLUMN_CODES]
     widths[5] += 1.2e-6
