@@ -20,7 +20,7 @@ ANALOG := signoff/pixel_array.toml
 # a failed xschem run must not leave a netlist that make takes as current
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl generated layout plots test unit sim-% crossings clean
+.PHONY: all netlists rtl generated layout plots test unit sim-% crossings linearity clean
 
 all: netlists rtl generated layout
 	signoff sim $(CONFIG) column --corner tt
@@ -88,6 +88,13 @@ test: netlists rtl generated layout unit
 # Every block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlists generated layout
 	signoff run crossings/tamcolumn_crossings.toml
+
+# The model bench at every corner, then the model's 256-code transfer into doc/linearity.md and
+# its curves. COLUMN_LOG=path adds the column bench's transistor points to the width plot.
+linearity: netlists generated layout
+	$(PYTHON) scripts/linearity.py
+	$(PYTHON) scripts/plot_linearity.py build/linearity/params_tt.json build/linearity/params_slow.json \
+	  build/linearity/params_fast.json $(if $(COLUMN_LOG),--column $(COLUMN_LOG))
 
 clean:
 	rm -rf build
