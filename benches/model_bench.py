@@ -206,7 +206,8 @@ def plate_deck(folder, header, netlist, pixel):
     """Kit capacitance of the coupling and kick plates at this corner."""
     coupling, kick = pixel.coupling, pixel.kick
     deck = deck_head("coupling and kick plates at 1 MHz", header, netlist)
-    deck += f"V_coupling coupling 0 dc 0 ac 1\nX_coupling coupling 0 cap_cmim w={coupling.width_um}u l={coupling.length_um}u\n"
+    deck += (f"V_coupling coupling 0 dc 0 ac 1\n"
+             f"X_coupling coupling 0 cap_cmim w={coupling.width_um}u l={coupling.length_um}u\n")
     deck += f"V_kick kick 0 dc 0 ac 1\nX_kick kick 0 cap_cmim w={kick.width_um}u l={kick.length_um}u\n"
     deck += """.control
 set num_threads=1
@@ -237,7 +238,11 @@ def row_drivers(suffix):
 
 def write_deck(folder, header, netlist, levels, slope, kick_level):
     """One pixel per data level, written as row 0 is, then a slow ramp through its trip with KICK
-    held. Line couplings onto X are taken out, so X shows the switches' own charge."""
+    held. Line couplings onto X are taken out, so X shows the switches' own charge.
+
+    A second AZ pulse stands for the next row's write. It resets the node between the two AZ
+    switches to Y, which sits at VDD by then, and that node's swing couples onto X.
+    """
     start = timing.FRAME_START
     edge = timing.EDGE
     row, az, wr = timing.ROW_TIME, timing.AZ_TIME, timing.WR_TIME
@@ -442,7 +447,8 @@ def block_parameters(folder, header, netlist):
     pixel = extraction.read_pixel(netlist_text)
     (folder / "pixel_write.spice").write_text(
         extraction.without_line_couplings(netlist_text, "pixel", "pixel_write", pixel) + "\n")
-    (folder / "pixel_probe.spice").write_text(extraction.with_probes(netlist_text, "pixel", "pixel_probe", pixel) + "\n")
+    (folder / "pixel_probe.spice").write_text(
+        extraction.with_probes(netlist_text, "pixel", "pixel_probe", pixel) + "\n")
     vdd = float(os.environ["SIGNOFF_VDD"])
     slope = bench_ramp_slope()
     low, high = bench_references()
@@ -499,7 +505,7 @@ def report(values, details, transistor_width):
         "coupling_cap_ff": coupling * 1e15,
         "kick_cap_ff": values["kick_cap_f"] * 1e15,
         "pedestal_mv": transfer.pedestal(values) * 1e3,
-        "line_coupling_shift_mv": -transfer.line_charge(values, data_128, data_128) / coupling * 1e3,
+        "line_coupling_shift_mv": 0.0 - transfer.line_charge(values, data_128, data_128) / coupling * 1e3,
     }
     for code, write in zip(WRITE_CODES, details["writes"]):
         figures[f"switch_charge_code{code}_fc"] = -coupling * write["injection_v"] * 1e15
@@ -508,6 +514,7 @@ def report(values, details, transistor_width):
         figures[f"plate_gain_code{code}"] = write["gain"]
     figures.update({
         "anode_delay_ns": values["anode_delay_s"] * 1e9,
+        "leakage_level_v": details["held_v"],
         "leakage_70c_fa": values["leakage_a"] * 1e15,
         "droop_70c_lsb": transfer.droop_lsb(values),
         "noise_sigma_mv": values["noise_sigma_v"] * 1e3,
@@ -539,7 +546,7 @@ def main():
         parameters.save(folder / "params.json", values, os.environ.get("SIGNOFF_CORNER"))
         transistor_width = transistor_deck(folder, header, netlist)
         figures = report(values, details, transistor_width)
-    except (BenchError, extraction.NetlistError, parameters.ParameterError, pulses.MeasurementError) as error:
+    except (BenchError, extraction.NetlistError, parameters.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for line, capacitance in sorted(values["line_cap_f"].items()):
