@@ -2,9 +2,10 @@
 
 This page is written by scripts/linearity.py (`make linearity`), which runs
 `signoff sim signoff/tamcolumn.toml model --corner CORNER` at tt, slow, fast and evaluates the column model
-(model/transfer.py) over all 256 codes with the parameters that each run measured. These runs were made on commit 98913d2 (Column model with its command bench, make linearity and a dac8 fault that moves it). Every figure here comes from the model, not from a transistor
-run. The pixel's couplings come from the extracted pixel, and the other blocks from their
-schematics. The last column is the one point that the same bench ran on transistors.
+(model/transfer.py) over all 256 codes with the parameters that each run measured.
+These runs were made on commit 1ce7aee (Model bench prints the leakage level and explains the second AZ pulse). Every figure here comes from the model, not from a transistor run. The pixel's
+couplings come from the extracted pixel, and the other blocks from their schematics. The last
+column is the one point that the same bench ran on transistors.
 
 INL is taken against the line through codes 1 and 255, in % of the 40 us full scale, and the
 worst error against the ideal width (k - 0.5) x 156.25 ns. Code 0 is written black and has no pulse.
