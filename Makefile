@@ -92,7 +92,7 @@ crossings: netlists generated layout
 # The model bench at every corner, then the model's 256-code transfer into doc/linearity.md and
 # its curves. COLUMN_LOG=path adds the column bench's transistor points to the width plot.
 linearity: netlists generated layout
-	$(PYTHON) scripts/linearity.py
+	$(PYTHON) scripts/linearity.py $(if $(COLUMN_LOG),--column $(COLUMN_LOG))
 	$(PYTHON) scripts/plot_linearity.py build/linearity/params_tt.json build/linearity/params_slow.json \
 	  build/linearity/params_fast.json $(if $(COLUMN_LOG),--column $(COLUMN_LOG))
 

@@ -70,6 +70,15 @@ def noise_table(records):
     return "\n".join(lines)
 
 
+def column_note(column_log):
+    if not column_log:
+        return ""
+    return f"""
+The width plot also carries the widths that the column bench printed in {column_log}, on
+transistors with the extracted pixel array.
+"""
+
+
 def source_commit():
     """The commit the runs were made on, and whether sources other than this page had changed."""
     def git(*arguments):
@@ -83,7 +92,7 @@ def source_commit():
     return commit + (", with local changes" if changed else "")
 
 
-def document(records, commit):
+def document(records, commit, column_log=None):
     return f"""# Pulse-width linearity from the model
 
 This page is written by scripts/linearity.py (`make linearity`), which runs
@@ -103,7 +112,7 @@ and the noise does not enter them. The sampled noise is an estimate from .noise 
 sampling network, because ngspice's devices are silent in transient.
 
 {noise_table(records)}
-
+{column_note(column_log)}
 ![Pulse width against code](linearity_width.png)
 ![INL against code](linearity_inl.png)
 ![Error against code](linearity_error.png)
@@ -115,6 +124,7 @@ def main(arguments):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--reuse", action="store_true", help="take the parameters of the last runs in build/linearity")
     parser.add_argument("--out", default=str(ROOT / "doc" / "linearity.md"))
+    parser.add_argument("--column", help="column bench log whose widths the width plot carries")
     options = parser.parse_args(arguments)
     OUT.mkdir(parents=True, exist_ok=True)
     records = {}
@@ -136,7 +146,7 @@ def main(arguments):
     columns += [records[corner][0] * 1e6 for corner in records]
     np.savetxt(OUT / "transfer.csv", np.column_stack(columns), delimiter=",", fmt="%.6f",
                header="code,ideal_us," + ",".join(f"{corner}_us" for corner in records), comments="")
-    Path(options.out).write_text(document(records, commit))
+    Path(options.out).write_text(document(records, commit, options.column))
     print(table(records))
     return 0
 
