@@ -3,7 +3,7 @@
 This page is written by scripts/linearity.py (`make linearity`), which runs
 `signoff sim signoff/tamcolumn.toml model --corner CORNER` at tt, slow, fast and evaluates the column model
 (model/transfer.py) over all 256 codes with the parameters that each run measured.
-These runs were made on commit 1ce7aee (Model bench prints the leakage level and explains the second AZ pulse). Every figure here comes from the model, not from a transistor run. The pixel's
+These runs were made on commit 002c3a5 (make linearity names the column bench log that its width plot carries). Every figure here comes from the model, not from a transistor run. The pixel's
 couplings come from the extracted pixel, and the other blocks from their schematics. The last
 column is the one point that the same bench ran on transistors.
 
@@ -25,6 +25,9 @@ sampling network, because ngspice's devices are silent in transient.
 | tt | 0.028 | 0.036 |
 | slow | 0.022 | 0.031 |
 | fast | 0.056 | 0.043 |
+
+The width plot also carries the widths that the column bench printed in build/linearity/column_tt.log, on
+transistors with the extracted pixel array.
 
 ![Pulse width against code](linearity_width.png)
 ![INL against code](linearity_inl.png)
