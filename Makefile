@@ -20,7 +20,7 @@ ANALOG := signoff/pixel_array.toml
 # a failed xschem run must not leave a netlist that make takes as current
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl generated layout plots test unit sim-% crossings images clean
+.PHONY: all netlists rtl generated layout plots test unit sim-% crossings images linearity clean
 
 all: netlists rtl generated layout
 	signoff sim $(CONFIG) column --corner tt
@@ -96,6 +96,13 @@ images: netlists rtl generated layout
 	cd benches && $(PYTHON) images.py ../build/images
 	signoff run images/tamcolumn_images.toml; \
 	$(PYTHON) scripts/images_table.py build/signoff/tamcolumn_images "$(IMAGES_RUN)" doc/images.md
+
+# The model bench at every corner, then the model's 256-code transfer into doc/linearity.md and
+# its curves. COLUMN_LOG=path adds the column bench's transistor points to the width plot.
+linearity: netlists generated layout
+	$(PYTHON) scripts/linearity.py $(if $(COLUMN_LOG),--column $(COLUMN_LOG))
+	$(PYTHON) scripts/plot_linearity.py build/linearity/params_tt.json build/linearity/params_slow.json \
+	  build/linearity/params_fast.json $(if $(COLUMN_LOG),--column $(COLUMN_LOG))
 
 clean:
 	rm -rf build
