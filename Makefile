@@ -20,7 +20,7 @@ ANALOG := signoff/pixel_array.toml
 # a failed xschem run must not leave a netlist that make takes as current
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl generated layout plots test unit sim-% crossings clean
+.PHONY: all netlists rtl generated layout plots test unit sim-% crossings clean logic-tb logic flow sequencer-plot
 
 all: netlists rtl generated layout
 	signoff sim $(CONFIG) column --corner tt
@@ -51,6 +51,30 @@ plots: layout
 build/rtl/tamseq_cosim.vvp: rtl/tamseq_cosim.sv rtl/tamseq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Sequencer testbenches in Icarus, and the OpenROAD flow
+LOGIC_TB := build/logic/tamseq_tb.vvp build/logic/tamseq_reset_tb.vvp
+
+logic-tb: $(LOGIC_TB)
+
+build/logic/tamseq_tb.vvp: rtl/tamseq.sv tb/tamseq_model.sv tb/tamseq_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tamseq_tb -o $@ $^
+
+build/logic/tamseq_reset_tb.vvp: rtl/tamseq.sv tb/tamseq_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tamseq_reset_tb -o $@ $^
+
+logic: logic-tb
+	$(PYTHON) tb/logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# the routed sequencer's picture for the README and the datasheet, committed
+sequencer-plot:
+	$(KLAYOUT_PYTHON) scripts/plot_sequencer.py build/flow/results/ihp-sg13g2/tamseq/base/6_final.gds \
+	  doc/sequencer_layout.png
 
 generated: spice/tamcolumn.spice benches/parts/column_data.spice benches/parts/black_data.spice \
   benches/parts/timing.spice

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Logic bench of tamseq: the self-checking testbench and the reset test, in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "tamseq.sv"
+TB = ROOT / "tb"
+
+# testbench top, its sources, the figure it prints, and plusargs
+RUNS = [
+    ("tamseq_tb", [RTL, TB / "tamseq_model.sv", TB / "tamseq_tb.sv"], "failures", []),
+    ("tamseq_reset_tb", [RTL, TB / "tamseq_reset_tb.sv"], "unknown_outputs", []),
+    ("tamseq_tb", [RTL, TB / "tamseq_model.sv", TB / "tamseq_tb.sv"], "failures", ["+restart_in_scan"]),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def simulate(work, top, sources, figure, plusargs):
+    program = work / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program)]
+                              + [str(source) for source in sources], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"{top} does not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(program)] + plusargs, capture_output=True, text=True)
+    name = top + "".join("_" + arg.lstrip("+") for arg in plusargs)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    found = re.findall(rf"^{figure} = (\d+)$", run.stdout, re.M)
+    if run.returncode != 0 or len(found) != 1:
+        raise BenchError(f"{name} did not finish with one '{figure} = N' line:\n{run.stdout[-3000:]}")
+    return int(found[0]), run.stdout
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    failures, log = simulate(work, *RUNS[0])
+    unknown, _ = simulate(work, *RUNS[1])
+    restart_misses, restart_log = simulate(work, *RUNS[2])
+    restart_misses -= failures
+
+    for line in log.splitlines():
+        if line.endswith("of the frame)"):
+            print(line)
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    # A FRAME edge inside a test scan leaves the scan's last select and read in the new frame.
+    # The case is kept as a listed miss.
+    print(f"restart_in_scan_misses = {restart_misses}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
