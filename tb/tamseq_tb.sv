@@ -241,7 +241,7 @@ module tamseq_tb;
         run_frame(1'b1);
         cycles(10);
 
-        // FRAME inside a scan, into a normal frame
+        // FRAME inside the early scan, then as the late scan reads pixel 15, into normal frames
         if ($test$plusargs("restart_in_scan")) begin
             pixel_early = 16'hffff;
             pixel_late = 16'hffff;
@@ -249,7 +249,7 @@ module tamseq_tb;
             cycles(851);
             run_frame(1'b0);
             start_frame(1'b1);
-            cycles(990);
+            cycles(997);
             run_frame(1'b0);
         end
 
