@@ -14,6 +14,7 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tamseq"
 MAX_CORES = 2
+CORNERS = ("slow", "fast")
 TYPICAL_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
@@ -43,31 +44,56 @@ def run_make(home, log):
             status, log, "\n".join(tail)))
 
 
-def read_figures(reports):
-    path = reports / "6_tamseq_figures.rpt"
-    if not path.is_file():
-        raise FlowError(f"no {path}: the final report did not run")
+def parse_figures(text):
+    """Figures of final_figures.tcl, keyed by (name, corner); the corner is "" for others."""
     figures = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3:
-            figures[(fields[0], fields[1])] = float(fields[2])
-        elif len(fields) == 2:
-            figures[(fields[0], "")] = float(fields[1])
-        else:
-            raise FlowError(f"unparsed line in {path}: {line!r}")
+        try:
+            if len(fields) == 3:
+                figures[(fields[0], fields[1])] = float(fields[2])
+            elif len(fields) == 2:
+                figures[(fields[0], "")] = float(fields[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise FlowError(f"unparsed line in the final figures: {line!r}") from None
+    for name in ("unrouted_nets", "cell_area_um2"):
+        if (name, "") not in figures:
+            raise FlowError(f"the final figures lack {name}")
     return figures
 
 
-def drc_violations():
+def worst(figures, name, corners=CORNERS):
+    missing = [corner for corner in corners if (name, corner) not in figures]
+    if missing:
+        raise FlowError(f"no {name} for {', '.join(missing)} in the final figures")
+    return min(figures[(name, corner)] for corner in corners)
+
+
+def parse_violations(text):
     # the detailed router's count after its last iteration
-    log = WORK / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.log"
-    if not log.is_file():
-        raise FlowError(f"no {log}")
-    counts = re.findall(r"Number of violations = (\d+)\.", log.read_text(errors="replace"))
+    counts = re.findall(r"Number of violations = (\d+)\.", text)
     if not counts:
-        raise FlowError(f"{log} gives no violation count")
+        raise FlowError("the detailed router's log gives no violation count")
     return int(counts[-1])
+
+
+def parse_power(text):
+    """Total power in uW, from report_power after a VCD that must annotate every pin."""
+    unannotated = re.search(r"^unannotated\s+(\d+)$", text, re.M)
+    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", text, re.M)
+    if not unannotated or not total:
+        raise FlowError("no activity annotation or total power in the power report")
+    if int(unannotated.group(1)) != 0:
+        raise FlowError(f"{unannotated.group(1)} pins have no activity from the VCD")
+    return float(total.group(1)) * 1e6
+
+
+def read_file(path):
+    if not path.is_file():
+        raise FlowError(f"no {path}")
+    return path.read_text(errors="replace")
 
 
 def gate_level_run(home, results):
@@ -95,13 +121,7 @@ def typical_power(home, results, vcd):
     (WORK / "power.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise FlowError(f"the power run failed; see {WORK / 'power.log'}")
-    unannotated = re.search(r"^unannotated\s+(\d+)$", run.stdout, re.M)
-    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%$", run.stdout, re.M)
-    if not unannotated or not total:
-        raise FlowError(f"no activity annotation or total power in {WORK / 'power.log'}")
-    if int(unannotated.group(1)) != 0:
-        raise FlowError(f"{unannotated.group(1)} pins have no activity from the VCD")
-    return float(total.group(1)) * 1e6
+    return parse_power(run.stdout)
 
 
 def main():
@@ -112,24 +132,18 @@ def main():
 
     run_make(home, WORK / "flow.log")
 
-    reports = WORK / "reports" / PLATFORM / DESIGN / "base"
-    figures = read_figures(reports)
-    corners = ("slow", "fast")
-    for kind in ("setup_slack", "hold_slack"):
-        missing = [corner for corner in corners if (kind, corner) not in figures]
-        if missing:
-            raise FlowError(f"no {kind} for {', '.join(missing)} in the final report")
-    setup = min(figures[("setup_slack", corner)] for corner in corners)
-    hold = min(figures[("hold_slack", corner)] for corner in corners)
-    if ("unrouted_nets", "") not in figures or ("cell_area_um2", "") not in figures:
-        raise FlowError("the final report lacks unrouted_nets or cell_area_um2")
-    violations = drc_violations() + int(figures[("unrouted_nets", "")])
+    base = Path(PLATFORM) / DESIGN / "base"
+    figures = parse_figures(read_file(WORK / "reports" / base / "6_tamseq_figures.rpt"))
+    setup = worst(figures, "setup_slack")
+    hold = worst(figures, "hold_slack")
+    violations = parse_violations(read_file(WORK / "logs" / base / "5_2_route.log"))
+    violations += int(figures[("unrouted_nets", "")])
 
     results = WORK / "results" / PLATFORM / DESIGN / "base"
     gate_failures, vcd = gate_level_run(home, results)
     power = typical_power(home, results, vcd)
 
-    for corner in corners:
+    for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[('setup_slack', corner)]:.3f}")
         print(f"hold_slack_{corner}_ns = {figures[('hold_slack', corner)]:.3f}")
     print(f"setup_slack_ns = {setup:.3f}")

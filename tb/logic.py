@@ -32,10 +32,16 @@ def simulate(work, top, sources, figure, plusargs):
     run = subprocess.run(["vvp", "-n", str(program)] + plusargs, capture_output=True, text=True)
     name = top + "".join("_" + arg.lstrip("+") for arg in plusargs)
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
-    found = re.findall(rf"^{figure} = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or len(found) != 1:
-        raise BenchError(f"{name} did not finish with one '{figure} = N' line:\n{run.stdout[-3000:]}")
-    return int(found[0]), run.stdout
+    if run.returncode != 0:
+        raise BenchError(f"{name} stopped:\n{run.stdout[-3000:]}{run.stderr[-3000:]}")
+    return count(run.stdout, figure, name), run.stdout
+
+
+def count(text, figure, name="the testbench"):
+    found = re.findall(rf"^{figure} = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{name} did not print one '{figure} = N' line:\n{text[-3000:]}")
+    return int(found[0])
 
 
 def main():
