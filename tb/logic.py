@@ -53,9 +53,10 @@ def main():
     restart_misses, restart_log = simulate(work, *RUNS[2])
     restart_misses -= failures
 
+    # first mismatches, kept apart from the figures
     for line in log.splitlines():
         if line.endswith("of the frame)"):
-            print(line)
+            print(line, file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     # A FRAME edge inside a test scan leaves the scan's last select and read in the new frame.
