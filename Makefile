@@ -48,7 +48,7 @@ plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel.gds pixel doc/pixel_layout.png
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel_array.gds pixel_array doc/pixel_array_layout.png
 
-build/rtl/tamseq_cosim.vvp: rtl/tamseq_cosim.sv rtl/tamseq.sv
+build/rtl/tamseq_cosim.vvp: rtl/tamseq_cosim.sv rtl/tamseq.sv rtl/openroad_clkgate.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -57,11 +57,11 @@ LOGIC_TB := build/logic/tamseq_tb.vvp build/logic/tamseq_reset_tb.vvp
 
 logic-tb: $(LOGIC_TB)
 
-build/logic/tamseq_tb.vvp: rtl/tamseq.sv tb/tamseq_model.sv tb/tamseq_tb.sv
+build/logic/tamseq_tb.vvp: rtl/tamseq.sv rtl/openroad_clkgate.sv tb/tamseq_model.sv tb/tamseq_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s tamseq_tb -o $@ $^
 
-build/logic/tamseq_reset_tb.vvp: rtl/tamseq.sv tb/tamseq_reset_tb.sv
+build/logic/tamseq_reset_tb.vvp: rtl/tamseq.sv rtl/openroad_clkgate.sv tb/tamseq_reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s tamseq_reset_tb -o $@ $^
 

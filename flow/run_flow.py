@@ -90,6 +90,14 @@ def parse_power(text):
     return float(total.group(1)) * 1e6
 
 
+def count_clock_gates(netlist):
+    """The kit's clock gates in the routed netlist; the flow maps none if OPENROAD_CLKGATE is undefined."""
+    gates = len(re.findall(r"^\s*sg13g2_lgcp_1\s", netlist, re.M))
+    if gates == 0:
+        raise FlowError("the routed netlist holds no sg13g2_lgcp_1, so every register runs on the free clock")
+    return gates
+
+
 def read_file(path):
     if not path.is_file():
         raise FlowError(f"no {path}")
@@ -140,6 +148,7 @@ def main():
     violations += int(figures[("unrouted_nets", "")])
 
     results = WORK / "results" / PLATFORM / DESIGN / "base"
+    clock_gates = count_clock_gates(read_file(results / "6_final.v"))
     gate_failures, vcd = gate_level_run(home, results)
     power = typical_power(home, results, vcd)
 
@@ -151,6 +160,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"area_um2 = {figures[('cell_area_um2', '')]:.1f}")
     print(f"power_uw = {power:.1f}")
+    print(f"clock_gates = {clock_gates}")
     print(f"gate_level_failures = {gate_failures}")
 
 

@@ -7,7 +7,9 @@
 // so black pixels never light. With TEST high at the frame start every row gets code 128, and
 // two scans step SEL across the pixels during emission, strobing the sense comparator once a
 // pixel to flag edges that come too early (low in the early scan) or too late (high in the
-// late scan). DONE rises when the late scan has been read.
+// late scan). DONE rises when the late scan has been read. The registers sit in groups behind
+// the kit's clock gate, and each group is clocked only in cycles where one of its registers can
+// change, so in a frame only the in-slot counter runs on every edge.
 
 `timescale 1ns / 1ps
 
@@ -46,18 +48,20 @@ module tamseq #(
 );
 
     localparam int ROW_BITS = $clog2(ROWS);
-    localparam int CYCLE_BITS = $clog2(FRAME_CYCLES);
     localparam int SUB_BITS = $clog2(ROW_CYCLES);
+    localparam int SLOTS = (FRAME_CYCLES + ROW_CYCLES - 1) / ROW_CYCLES;
+    localparam int SLOT_BITS = $clog2(SLOTS + 1);
 
     logic                  frame_q;
     logic                  running;
     logic                  test_frame;
-    logic [CYCLE_BITS-1:0] cycle;
+    logic [SLOT_BITS-1:0]  slot;
     logic [SUB_BITS-1:0]   sub;
     logic [ROW_BITS-1:0]   row;
     logic                  writing;
     logic                  early_scan;
     logic                  late_scan;
+    logic                  scanning;
     logic [ROW_BITS-1:0]   scan_index;
     logic                  strobe_enable;
     logic                  read_valid;
@@ -65,53 +69,80 @@ module tamseq #(
     logic [ROW_BITS-1:0]   read_index;
     logic [ROWS-1:0]       black;
 
+    // Frame position
+    // We count the frame in row slots of ROW_CYCLES and in cycles within the slot, so only the
+    // in-slot count is clocked every cycle. Cycle n of the frame is slot n / ROW_CYCLES, sub
+    // n % ROW_CYCLES.
+    function automatic logic reached(logic [SLOT_BITS-1:0] at_slot, logic [SUB_BITS-1:0] at_sub, int limit);
+        return at_slot > SLOT_BITS'(limit / ROW_CYCLES)
+               || (at_slot == SLOT_BITS'(limit / ROW_CYCLES) && at_sub >= SUB_BITS'(limit % ROW_CYCLES));
+    endfunction
+
+    function automatic logic at(logic [SLOT_BITS-1:0] at_slot, logic [SUB_BITS-1:0] at_sub, int limit);
+        return at_slot == SLOT_BITS'(limit / ROW_CYCLES) && at_sub == SUB_BITS'(limit % ROW_CYCLES);
+    endfunction
+
     // frame start on the rising edge of FRAME
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic frame_clk;
+
+    OPENROAD_CLKGATE frame_gate (.CK(clk), .E(frame != frame_q), .GCK(frame_clk));
+
+    always_ff @(posedge frame_clk or negedge rst_n) begin
         if (!rst_n) frame_q <= 1'b0;
         else        frame_q <= frame;
     end
 
     wire start = frame && !frame_q;
 
-    // frame, row and in-row counters
-    always_ff @(posedge clk or negedge rst_n) begin
+    // in-slot counter, stopped between frames
+    logic count_clk;
+
+    OPENROAD_CLKGATE count_gate (.CK(clk), .E(start || running), .GCK(count_clk));
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
+        if (!rst_n)          sub <= '0;
+        else if (start)      sub <= '0;
+        else if (running)    sub <= (sub == SUB_BITS'(ROW_CYCLES - 1)) ? '0 : sub + 1'b1;
+    end
+
+    // slot counter and frame end, clocked once a slot
+    logic slot_clk;
+    wire  slot_end = running && sub == SUB_BITS'(ROW_CYCLES - 1);
+    wire  frame_end = running && at(slot, sub, FRAME_CYCLES - 1);
+
+    OPENROAD_CLKGATE slot_gate (.CK(clk), .E(start || slot_end || frame_end), .GCK(slot_clk));
+
+    always_ff @(posedge slot_clk or negedge rst_n) begin
         if (!rst_n) begin
-            running    <= 1'b0;
-            test_frame <= 1'b0;
-            cycle      <= '0;
-            sub        <= '0;
-            row        <= '0;
+            running <= 1'b0;
+            slot    <= '0;
         end else if (start) begin
-            running    <= 1'b1;
-            test_frame <= test;
-            cycle      <= '0;
-            sub        <= '0;
-            row        <= '0;
-        end else if (running) begin
-            if (cycle == CYCLE_BITS'(FRAME_CYCLES - 1)) running <= 1'b0;
-            cycle <= cycle + 1'b1;
-            if (sub == SUB_BITS'(ROW_CYCLES - 1)) begin
-                sub <= '0;
-                if (writing) row <= row + 1'b1;
-            end else begin
-                sub <= sub + 1'b1;
-            end
+            running <= 1'b1;
+            slot    <= '0;
+        end else begin
+            if (frame_end) running <= 1'b0;
+            if (slot_end) slot <= slot + 1'b1;
         end
     end
 
-    assign writing = running && (cycle < CYCLE_BITS'(ROWS * ROW_CYCLES));
+    // during the writes the slot is the row
+    assign row = ROW_BITS'(slot);
+    assign writing = running && !reached(slot, sub, ROWS * ROW_CYCLES);
 
     // outputs are registered, so the next row's lines are raised on the last cycle of this one
-    wire next_row = writing && (sub == SUB_BITS'(ROW_CYCLES - 1))
-                    && (cycle < CYCLE_BITS'((ROWS - 1) * ROW_CYCLES));
+    wire row_end  = writing && (sub == SUB_BITS'(ROW_CYCLES - 1));
+    wire next_row = row_end && !reached(slot, sub, (ROWS - 1) * ROW_CYCLES);
 
     // scan windows, one pixel a cycle
-    assign early_scan = running && test_frame && (cycle >= CYCLE_BITS'(EARLY_SCAN))
-                        && (cycle < CYCLE_BITS'(EARLY_SCAN + ROWS));
-    assign late_scan  = running && test_frame && (cycle >= CYCLE_BITS'(LATE_SCAN))
-                        && (cycle < CYCLE_BITS'(LATE_SCAN + ROWS));
-    assign scan_index = early_scan ? ROW_BITS'(cycle - CYCLE_BITS'(EARLY_SCAN))
-                                   : ROW_BITS'(cycle - CYCLE_BITS'(LATE_SCAN));
+    wire [ROW_BITS-1:0] cycle_low = ROW_BITS'(slot * ROW_CYCLES + sub);
+
+    assign early_scan = running && test_frame && reached(slot, sub, EARLY_SCAN)
+                        && !reached(slot, sub, EARLY_SCAN + ROWS);
+    assign late_scan  = running && test_frame && reached(slot, sub, LATE_SCAN)
+                        && !reached(slot, sub, LATE_SCAN + ROWS);
+    assign scanning   = early_scan || late_scan;
+    assign scan_index = early_scan ? cycle_low - ROW_BITS'(EARLY_SCAN)
+                                   : cycle_low - ROW_BITS'(LATE_SCAN);
 
     // Black write, counted from the kick: code 0 on the data line, then WR of every code-0 row
     // while the latches are armed and the ramp is still held. The write must end before the
@@ -119,14 +150,40 @@ module tamseq #(
     // Outputs are registered, so each condition is one cycle early.
     localparam int KICK_START = EM_START - KICK_LEAD;
     wire normal_frame = running && !start && !test_frame;
-    wire black_code   = normal_frame && (cycle == CYCLE_BITS'(KICK_START - 1));
-    wire black_write  = normal_frame && (cycle >= CYCLE_BITS'(KICK_START + BLACK_RISE - 1))
-                        && (cycle < CYCLE_BITS'(KICK_START + BLACK_FALL - 1));
+    wire black_code   = normal_frame && at(slot, sub, KICK_START - 1);
+    wire black_write  = normal_frame && reached(slot, sub, KICK_START + BLACK_RISE - 1)
+                        && !reached(slot, sub, KICK_START + BLACK_FALL - 1);
+
+    // frame mode, code and black flags, clocked at the row starts and the black code
+    logic row_clk;
+
+    OPENROAD_CLKGATE row_gate (.CK(clk), .E(start || next_row || black_code), .GCK(row_clk));
+
+    always_ff @(posedge row_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_frame <= 1'b0;
+            code       <= '0;
+            black      <= '0;
+        end else begin
+            if (start) test_frame <= test;
+
+            if (start) code <= test ? TEST_CODE : data;
+            else if (next_row) code <= test_frame ? TEST_CODE : data;
+            else if (black_code) code <= 8'd0;
+
+            if (start) black <= ROWS'(!test && data == 8'd0);
+            else if (next_row) black[row + 1'b1] <= !test_frame && data == 8'd0;
+        end
+    end
 
     // next row, emission and select lines
     logic [ROWS-1:0] wr_next;
     logic [ROWS-1:0] sel_next;
     logic            az_next;
+    logic            em_next;
+    logic            kick_next;
+    logic            arm_next;
+    logic            strobe_next;
 
     always_comb begin
         wr_next = '0;
@@ -145,40 +202,55 @@ module tamseq #(
         if (black_write) wr_next = black;
 
         sel_next = '0;
-        if (early_scan || late_scan) sel_next[scan_index] = 1'b1;
+        if (scanning && !start) sel_next[scan_index] = 1'b1;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign em_next   = running && !start && reached(slot, sub, EM_START - 1)
+                       && !reached(slot, sub, EM_STOP - 1);
+    assign kick_next = running && !start && reached(slot, sub, KICK_START - 1)
+                       && !reached(slot, sub, EM_STOP - 1);
+    // ARM falls a cycle after EM, so no latch is reset while EM is still high
+    assign arm_next  = running && !start && reached(slot, sub, KICK_START + ARM_DELAY - 1)
+                       && !reached(slot, sub, EM_STOP);
+    assign strobe_next = running && !start && test_frame && reached(slot, sub, EARLY_SCAN)
+                         && !reached(slot, sub, LATE_SCAN + ROWS);
+
+    // row lines, clocked only at their own edges
+    logic line_clk;
+
+    OPENROAD_CLKGATE line_gate (.CK(clk), .E(wr_next != wr || az_next != az), .GCK(line_clk));
+
+    always_ff @(posedge line_clk or negedge rst_n) begin
         if (!rst_n) begin
-            code          <= '0;
-            wr            <= '0;
-            sel           <= '0;
-            az            <= 1'b0;
+            wr <= '0;
+            az <= 1'b0;
+        end else begin
+            wr <= wr_next;
+            az <= az_next;
+        end
+    end
+
+    // Emission lines and comparator strobe enable, likewise. strobe_enable must drive nothing but
+    // the strobe gate, where the SDC finds it, so its clock comes from the window's ends.
+    logic emission_clk;
+    wire  strobe_edge = start || at(slot, sub, EARLY_SCAN) || at(slot, sub, LATE_SCAN + ROWS);
+
+    OPENROAD_CLKGATE emission_gate (
+        .CK(clk), .E({em_next, kick_next, arm_next} != {em, kick, arm} || strobe_edge),
+        .GCK(emission_clk)
+    );
+
+    always_ff @(posedge emission_clk or negedge rst_n) begin
+        if (!rst_n) begin
             em            <= 1'b0;
             kick          <= 1'b0;
             arm           <= 1'b0;
-            black         <= '0;
             strobe_enable <= 1'b0;
         end else begin
-            if (start) code <= test ? TEST_CODE : data;
-            else if (next_row) code <= test_frame ? TEST_CODE : data;
-            else if (black_code) code <= 8'd0;
-
-            if (start) black <= ROWS'(!test && data == 8'd0);
-            else if (next_row) black[row + 1'b1] <= !test_frame && data == 8'd0;
-
-            wr            <= wr_next;
-            az            <= az_next;
-            sel           <= sel_next;
-            em            <= running && !start && (cycle >= CYCLE_BITS'(EM_START - 1))
-                             && (cycle < CYCLE_BITS'(EM_STOP - 1));
-            kick          <= running && !start && (cycle >= CYCLE_BITS'(KICK_START - 1))
-                             && (cycle < CYCLE_BITS'(EM_STOP - 1));
-            // ARM falls a cycle after EM, so no latch is reset while EM is still high
-            arm           <= running && !start && (cycle >= CYCLE_BITS'(KICK_START + ARM_DELAY - 1))
-                             && (cycle < CYCLE_BITS'(EM_STOP));
-            strobe_enable <= running && !start && test_frame && (cycle >= CYCLE_BITS'(EARLY_SCAN))
-                             && (cycle < CYCLE_BITS'(LATE_SCAN + ROWS));
+            em            <= em_next;
+            kick          <= kick_next;
+            arm           <= arm_next;
+            strobe_enable <= strobe_next;
         end
     end
 
@@ -187,25 +259,42 @@ module tamseq #(
     // and the comparator has settled by the next rising edge, where its decision is read.
     assign cmp_clk = strobe_enable && !clk;
 
-    // flag read-back, one cycle behind the select
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Select and read registers, clocked through the scans and one cycle past them. A frame that
+    // starts inside a scan drops the scan's last select and read, so no old answer reaches FLAGS.
+    // read_valid is high exactly when a select line is, so its clock also clears SEL.
+    logic scan_clk;
+
+    OPENROAD_CLKGATE scan_gate (.CK(clk), .E(scanning || read_valid), .GCK(scan_clk));
+
+    always_ff @(posedge scan_clk or negedge rst_n) begin
         if (!rst_n) begin
+            sel        <= '0;
             read_valid <= 1'b0;
             read_late  <= 1'b0;
             read_index <= '0;
-            flags      <= '0;
-            done       <= 1'b0;
         end else begin
-            read_valid <= early_scan || late_scan;
+            sel        <= sel_next;
+            read_valid <= scanning && !start;
             read_late  <= late_scan;
             read_index <= scan_index;
-            if (start) begin
-                flags <= '0;
-                done  <= 1'b0;
-            end else if (read_valid) begin
-                if (read_late ? cmp : !cmp) flags[read_index] <= 1'b1;
-                if (read_late && read_index == ROW_BITS'(ROWS - 1)) done <= 1'b1;
-            end
+        end
+    end
+
+    // flag read-back, one cycle behind the select
+    logic flag_clk;
+
+    OPENROAD_CLKGATE flag_gate (.CK(clk), .E(start || read_valid), .GCK(flag_clk));
+
+    always_ff @(posedge flag_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            flags <= '0;
+            done  <= 1'b0;
+        end else if (start) begin
+            flags <= '0;
+            done  <= 1'b0;
+        end else if (read_valid) begin
+            if (read_late ? cmp : !cmp) flags[read_index] <= 1'b1;
+            if (read_late && read_index == ROW_BITS'(ROWS - 1)) done <= 1'b1;
         end
     end
 

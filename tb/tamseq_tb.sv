@@ -242,16 +242,14 @@ module tamseq_tb;
         cycles(10);
 
         // FRAME inside the early scan, then as the late scan reads pixel 15, into normal frames
-        if ($test$plusargs("restart_in_scan")) begin
-            pixel_early = 16'hffff;
-            pixel_late = 16'hffff;
-            start_frame(1'b1);
-            cycles(851);
-            run_frame(1'b0);
-            start_frame(1'b1);
-            cycles(997);
-            run_frame(1'b0);
-        end
+        pixel_early = 16'hffff;
+        pixel_late = 16'hffff;
+        start_frame(1'b1);
+        cycles(851);
+        run_frame(1'b0);
+        start_frame(1'b1);
+        cycles(997);
+        run_frame(1'b0);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

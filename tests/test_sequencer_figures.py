@@ -84,3 +84,13 @@ def test_testbench_count_is_read_once():
         logic.count("checks = 304330\n", "failures")
     with pytest.raises(logic.BenchError):
         logic.count("failures = 0\nfailures = 3\n", "failures")
+
+
+def test_clock_gates_are_counted_and_none_fails():
+    netlist = """ sg13g2_lgcp_1 count_gate.latch (.GCLK(count_clk),
+ sg13g2_dfrbpq_1 sub_0 (.CLK(count_clk),
+ sg13g2_lgcp_1 row_gate.latch (.GCLK(row_clk),
+"""
+    assert run_flow.count_clock_gates(netlist) == 2
+    with pytest.raises(run_flow.FlowError):
+        run_flow.count_clock_gates(netlist.replace("lgcp", "dlhq"))
