@@ -53,6 +53,15 @@ let line_margin_deg = 180 + line_phase_at_unity
 
 let phase_margin_deg = (lumped_margin_deg + line_margin_deg - abs(lumped_margin_deg - line_margin_deg)) / 2
 print dc_gain_db unity_hz line_unity_hz lumped_margin_deg line_margin_deg phase_margin_deg
+
+* loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+let lumped_db = loop_db
+let lumped_phase = loop_phase
+let line_db = loop_line_db
+let line_phase = loop_line_phase
+wrdata loop.txt lumped_db lumped_phase line_db line_phase
 .endc
 
 .end

@@ -81,6 +81,11 @@ let lumped_ns = (settle_up_ns + settle_down_ns + abs(settle_up_ns - settle_down_
 let line_ns = (line_up_ns + line_down_ns + abs(line_up_ns - line_down_ns)) / 2
 let settle_ns = (lumped_ns + line_ns + abs(lumped_ns - line_ns)) / 2
 print final_up final_down settle_up_ns settle_down_ns line_up_ns line_down_ns settle_ns
+
+* data line for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt v(data) v(data_line)
 .endc
 
 .end

@@ -34,6 +34,8 @@ meas ac unity_light_hz when loop_db = 0
 meas ac phase_light find loop_phase at = unity_light_hz
 meas ac dc_gain_db find loop_db at = 1
 
+let light_db = loop_db
+let light_phase = loop_phase
 let loop = v(out) / (v(in) - v(out))
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
@@ -44,6 +46,13 @@ let margin_light_deg = 180 + phase_light
 let margin_heavy_deg = 180 + phase_heavy
 let phase_margin_deg = min(margin_light_deg, margin_heavy_deg)
 print dc_gain_db unity_light_hz unity_heavy_hz margin_light_deg margin_heavy_deg phase_margin_deg
+
+* loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+let heavy_db = loop_db
+let heavy_phase = loop_phase
+wrdata loop.txt light_db light_phase heavy_db heavy_phase
 .endc
 
 .end

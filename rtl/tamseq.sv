@@ -1,8 +1,8 @@
 // tamseq: row timing and backplane test sequencer of the tamcolumn column.
 // A rising FRAME starts a 1500-cycle frame: sixteen 25-cycle row writes (code latched and
 // WR raised at the row start, AZ low after 22 cycles, WR low after 23), then emission with
-// EM high from cycle 425 to 1449. Before emission KICK steps the pixels' trip points, ARM arms
-// their output latches once the ramp line has settled, and every row written with code 0 gets
+// EM high from cycle 425 to 1449. Before emission KICK steps the pixels' trip points, AZ closes
+// once more, ARM arms their output latches once the ramp line has settled, and every row written with code 0 gets
 // its code-0 write once more, which now lands a pedestal past its trip and clears its latch,
 // so black pixels never light. With TEST high at the frame start every row gets code 128, and
 // two scans step SEL across the pixels during emission, strobing the sense comparator once a
@@ -200,6 +200,11 @@ module tamseq #(
         end
 
         if (black_write) wr_next = black;
+
+        // AZ closes once more from KICK to ARM. A later row write drives MID of the rows already
+        // written to Y, and MID reaches X through the open X-side switch, so without this pulse
+        // the last row written would keep another offset than the others.
+        if (kick_next && !arm_next) az_next = 1'b1;
 
         sel_next = '0;
         if (scanning && !start) sel_next[scan_index] = 1'b1;

@@ -109,7 +109,8 @@ module tamseq_model (
                 if (!test_frame && black[k] && edge_index >= BLACK_RISE && edge_index < BLACK_FALL)
                     wr[k] = 1'b1;
             end
-            az = edge_index < ROWS * ROW_EDGES && edge_index % ROW_EDGES < AZ_FALL;
+            az = edge_index < ROWS * ROW_EDGES && edge_index % ROW_EDGES < AZ_FALL
+                 || edge_index >= KICK_RISE && edge_index < ARM_RISE;
             kick = edge_index >= KICK_RISE && edge_index < EM_FALL;
             arm = edge_index >= ARM_RISE && edge_index < ARM_FALL;
             em = edge_index >= EM_RISE && edge_index < EM_FALL;
