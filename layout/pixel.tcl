@@ -236,13 +236,14 @@ set x_xb [expr {[col 11] - 0.005}]
 sd_area $x_xa $y_switch_p
 sd_area [col 11] $y_switch_p
 square m1 $x_xa $y_switch_p 0.26
-foreach x [list $x_xa $x_xb] {
-    via 1 $x $y_switch_p
-    vwire m2 $x [expr {$y_switch_p - 0.15}] [expr {$y_x + 0.15}] 0.2
-    rect m2 [expr {$x - 0.11}] [expr {$y_switch_p - 0.15}] [expr {$x + 0.11}] [expr {$y_switch_p + 0.15}]
-    via 1 $x $y_x
-}
-rect m2 [expr {$x_xa - 0.11}] [expr {$y_x - 0.15}] [expr {$x_xa + 0.11}] [expr {$y_x + 0.15}]
+set y_strap 6.45
+vwire m1 $x_xa $y_strap $y_switch_p 0.26
+vwire m1 $x_xb $y_strap $y_switch_p 0.26
+hwire m1 [expr {$x_xa - 0.13}] [expr {$x_xb + 0.13}] $y_strap 0.2
+via 1 $x_xb $y_switch_p
+vwire m2 $x_xb [expr {$y_switch_p - 0.15}] [expr {$y_x + 0.15}] 0.2
+rect m2 [expr {$x_xb - 0.11}] [expr {$y_switch_p - 0.15}] [expr {$x_xb + 0.11}] [expr {$y_switch_p + 0.15}]
+via 1 $x_xb $y_x
 rect m2 [expr {$x_xb - 0.11}] [expr {$y_x - 0.15}] [expr {$x_xb + 0.105}] [expr {$y_x + 0.15}]
 hwire m1 [expr {$x_xa - 0.15}] [expr {[col 19] + 0.15}] $y_x 0.24
 vwire m1 [col 19] 7.2 9.1 0.3
@@ -377,11 +378,34 @@ square via5 [col 4] 11.5 0.62
 # X on Metal5: tab from the coupling capacitor down to the inverter
 rect m5 8.085 8.2 8.885 11.85
 
-# P top plate on TopMetal1, as far as the anode pad and KICK allow, so
-# that the anode faces P wherever it is within reach of X
-rect m6 0.8 1.0 15.0 4.7
-rect m6 0.8 4.7 13.0 19.18
-rect m6 12.0 4.65 19.15 12.95
+# P on TopMetal1 only over Cc, the X tab and P's own via. The rest of the
+# electrode faces VSS on TopMetal1, because every anode edge that P saw
+# went onto the ramp line, which all pixels share during emission.
+rect m6 4.6 11.55 13.05 19.18
+rect m6 7.665 7.9 9.305 11.55
+rect m6 1.44 10.68 4.6 12.32
+rect m6 4.6 10.68 7.665 11.55
+
+# VSS on TopMetal1, 1.64 um clear of P, KICK and the anode pad
+rect m6 0.8 1.0 15.025 6.26
+rect m6 0.8 6.26 6.025 9.04
+rect m6 10.945 4.64 19.15 9.91
+rect m6 14.69 9.91 19.15 12.99
+rect m6 0.8 13.96 2.96 19.18
+rect m5 15.5 10.9 16.5 12.95
+square via5 16.0 11.4 0.62
+# VSS on Metal5 under the gaps around the X tab, where X's Metal1 lies below
+rect m5 5.8 5.0 11.2 7.9
+rect m5 5.8 7.9 7.785 11.5
+rect m5 9.185 7.9 11.2 11.5
+rect m5 4.0 9.5 7.785 11.5
+rect m5 9.185 9.5 14.69 11.5
+rect m5 2.9 12.0 4.65 20.0
+square via5 7.0 5.5 0.62
+rect m4 0.8 12.2 2.6 15.5
+via 4 1.6 15.0
+rect m5 1.2 14.5 2.4 15.5
+square via5 1.88 15.0 0.62
 
 # KICK: column line up to the kick capacitor's top plate, which covers the
 # whole kick plate
