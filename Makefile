@@ -13,8 +13,6 @@ CELLS := pixel dac8 colbuf rampbuf biasgen sensecomp lshv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-# the Python that has KLayout's module
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 ANALOG := signoff/pixel_array.toml
 
 # a failed xschem run must not leave a netlist that make takes as current
@@ -43,10 +41,11 @@ build/layout/pixel_array.gds: layout/pixel_array.tcl build/layout/pixel.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/pixel_array.log 2>&1 || { cat build/layout/pixel_array.log; exit 1; }
 	@test -s $@ || { cat build/layout/pixel_array.log; echo "magic wrote no $@"; exit 1; }
 
-# the layout pictures of the README and the datasheet, committed
+# the layout pictures of the README and the datasheet, committed; they need KLayout's Python module
+# and matplotlib in the same Python
 plots: layout
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel.gds pixel doc/pixel_layout.png
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/pixel_array.gds pixel_array doc/pixel_array_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/pixel.gds pixel doc/pixel_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout/pixel_array.gds pixel_array doc/pixel_array_layout.png
 
 build/rtl/tamseq_cosim.vvp: rtl/tamseq_cosim.sv rtl/tamseq.sv
 	@mkdir -p $(@D)

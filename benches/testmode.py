@@ -16,6 +16,7 @@ FULL_SCALE = pulses.FULL_SCALE
 TEST_CODE = 128
 OUTLIER_ROW = 5
 NEAR_ROW = 10
+LATE_ROW = 12
 OUTLIER_TARGET_PCT = 10.5
 NEAR_TARGET_PCT = 3.5
 FLAG_LIMIT_PCT = 10.0
@@ -87,6 +88,25 @@ def pixel_variant(pixel_text, name, side):
     if count != 1:
         raise BenchError("the coupling capacitor could not be resized")
     return resized
+
+
+# the first inverter's NMOS: drain or source on Y, gate on X, the other end and bulk on VSS
+INVERTER_NMOS = r"^X\S*\s+(?:{y}\s+{x}\s+VSS|VSS\s+{x}\s+{y})\s+VSS\s+sg13_hv_nmos\b[^\n]*\n"
+
+
+def without_inverter_nmos(text, x, y):
+    """text less the NMOS of the first inverter from x to y, which must be there exactly once."""
+    pattern = INVERTER_NMOS.format(x=re.escape(x), y=re.escape(y))
+    stripped, count = re.subn(pattern, "", text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError(f"no single first-inverter NMOS from {x} to {y}")
+    return stripped
+
+
+def late_variant(pixel_text, name):
+    """The pixel without its first inverter's NMOS, as subcircuit name: Y never falls."""
+    renamed = re.sub(r"^\.subckt\s+pixel\b", f".subckt {name}", pixel_text, count=1, flags=re.M | re.I)
+    return without_inverter_nmos(renamed, "X", "Y")
 
 
 def spiceinit(folder):
@@ -177,21 +197,29 @@ def trim(folder, header, netlist, pixel_text):
 
 
 def resized_array(array_text, pixel_text, sides):
-    """The pixel array as pixel_array_test, with the outlier and near rows' Cc resized.
+    """The pixel array as pixel_array_test, with the outlier and near rows' Cc resized and
+    the late row's first inverter left without its NMOS.
 
-    A schematic array holds pixel instances, which take resized pixel variants. An extracted
-    array is flat, so the coupling capacitor between row k's P and X is resized in place.
+    A schematic array holds pixel instances, which take pixel variants. An extracted array is
+    flat, so the late row's device goes and the coupling capacitor between row k's P and X is
+    resized in place.
     """
     text = re.sub(r"^\.subckt\s+pixel_array\b", ".subckt pixel_array_test", array_text.replace("\n+", " "),
                   count=1, flags=re.M | re.I)
     variants = []
-    for row, label in ((OUTLIER_ROW, "outlier"), (NEAR_ROW, "near")):
-        side = sides[label]
+    for row, label in ((OUTLIER_ROW, "outlier"), (NEAR_ROW, "near"), (LATE_ROW, "late")):
         pattern = rf"^(X\S*\s[^\n]*\bWR{row}\b[^\n]*\s)pixel\s*$"
         text, count = re.subn(pattern, rf"\g<1>pixel_{label}", text, flags=re.M | re.I)
         if count == 1:
-            variants.append(pixel_variant(pixel_text, f"pixel_{label}", side))
+            if label == "late":
+                variants.append(late_variant(pixel_text, "pixel_late"))
+            else:
+                variants.append(pixel_variant(pixel_text, f"pixel_{label}", sides[label]))
             continue
+        if label == "late":
+            text = without_inverter_nmos(text, f"x_pixel{row}_x", f"x_pixel{row}_y")
+            continue
+        side = sides[label]
         plate = rf"^(X\S*\s+x_pixel{row}_p\s+x_pixel{row}_x\s+cap_cmim)\s+\S+\s+\S+"
         text, count = re.subn(plate, rf"\g<1> w={side:.3f}u l={side:.3f}u", text, flags=re.M | re.I)
         if count != 1:
@@ -274,6 +302,16 @@ def offsets_pct(widths, reference_rows):
     return [100 * (median - width) / FULL_SCALE for width in widths]
 
 
+def spread_pct(widths, rows):
+    """Largest minus smallest width of the given rows, in % FS."""
+    chosen = [widths[row] for row in rows]
+    if len(chosen) < 2:
+        raise BenchError("the spread needs two or more nominal pixels")
+    if not all(math.isfinite(width) and width > 0 for width in chosen):
+        raise BenchError("a nominal pixel has no complete pulse, so the spread is not defined")
+    return 100 * (max(chosen) - min(chosen)) / FULL_SCALE
+
+
 def misflagged(offsets, flagged):
     """Pixels 10% FS or more off left unflagged, plus pixels within 4% FS flagged."""
     missed = sum(1 for offset, flag in zip(offsets, flagged) if abs(offset) >= FLAG_LIMIT_PCT and not flag)
@@ -294,7 +332,7 @@ def main():
     except (BenchError, pulses.MeasurementError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
-    nominal_rows = [row for row in range(len(widths)) if row not in (OUTLIER_ROW, NEAR_ROW)]
+    nominal_rows = [row for row in range(len(widths)) if row not in (OUTLIER_ROW, NEAR_ROW, LATE_ROW)]
     offsets = offsets_pct(widths, nominal_rows)
     for row, (width, offset, flag) in enumerate(zip(widths, offsets, flagged)):
         shown = f"{width * 1e6:.3f} us" if math.isfinite(width) else "no falling edge"
@@ -306,8 +344,15 @@ def main():
     print(f"misflagged = {misflagged(offsets, flagged)}")
     print(f"outlier_off_pct = {offsets[OUTLIER_ROW]:.4f}")
     print(f"near_off_pct = {offsets[NEAR_ROW]:.4f}")
+    print(f"late_flagged = {int(flagged[LATE_ROW])}")
     print(f"column_uw = {power:.4f}")
     print(f"test_frame_uw = {frame_power:.4f}")
+    try:
+        spread = spread_pct(widths, nominal_rows)
+    except BenchError as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        return 1
+    print(f"nominal_spread_pct = {spread:.4f}")
     return 0
 
 

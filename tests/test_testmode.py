@@ -91,6 +91,8 @@ def extracted_array(rows=16):
     for row in range(rows):
         lines.append(f"X{2 * row} KICK x_pixel{row}_x cap_cmim l=1.15u w=1.14u")
         lines.append(f"X{2 * row + 1} x_pixel{row}_p x_pixel{row}_x cap_cmim l=6u w=6u")
+        lines.append(f"X{100 + row} VSS x_pixel{row}_x x_pixel{row}_y VSS sg13_hv_nmos w=0.3u l=10u")
+        lines.append(f"X{200 + row} VDD x_pixel{row}_x x_pixel{row}_y VDD sg13_hv_pmos w=0.3u l=7u")
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -113,6 +115,9 @@ def test_extracted_array_resizes_only_its_two_rows():
     assert f"x_pixel{testmode.OUTLIER_ROW}_p x_pixel{testmode.OUTLIER_ROW}_x cap_cmim w=3.200u l=3.200u" in text
     assert f"x_pixel{testmode.NEAR_ROW}_p x_pixel{testmode.NEAR_ROW}_x cap_cmim w=4.400u l=4.400u" in text
     assert text.count("cap_cmim l=6u w=6u") == 14
+    assert text.count("sg13_hv_nmos") == 15
+    assert f"x_pixel{testmode.LATE_ROW}_x x_pixel{testmode.LATE_ROW}_y VSS sg13_hv_nmos" not in text
+    assert f"x_pixel{testmode.LATE_ROW}_x x_pixel{testmode.LATE_ROW}_y VDD sg13_hv_pmos" in text
 
 
 def test_schematic_array_takes_pixel_variants():
@@ -121,8 +126,57 @@ def test_schematic_array_takes_pixel_variants():
     text, variants = testmode.resized_array(array, PIXEL, {"outlier": 3.2, "near": 4.4})
     assert f"X_pixel{testmode.OUTLIER_ROW} DATA WR{testmode.OUTLIER_ROW} WRB{testmode.OUTLIER_ROW} pixel_outlier" in text
     assert ".subckt pixel_near " in variants and ".subckt pixel_outlier " in variants
+    assert f"X_pixel{testmode.LATE_ROW} DATA WR{testmode.LATE_ROW} WRB{testmode.LATE_ROW} pixel_late" in text
+    late = testmode.subcircuit(variants, "pixel_late")
+    assert "sg13_hv_nmos" not in late and "XC_c P X cap_cmim w=6u" in late
 
 
 def test_array_without_the_row_fails():
     with pytest.raises(testmode.BenchError):
         testmode.resized_array(extracted_array(rows=5), EXTRACTED_PIXEL, {"outlier": 3.2, "near": 4.4})
+
+
+def test_late_pixel_loses_only_its_inverter_nmos():
+    pixel = PIXEL.replace(".ends", "XM_ip Y X VDD VDD sg13_hv_pmos w=0.3u l=7u m=1\n"
+                          "XM_ne CLR ARMB VSS VSS sg13_hv_nmos w=0.3u l=0.45u m=1\n.ends")
+    late = testmode.late_variant(pixel, "pixel_late")
+    assert late.startswith(".subckt pixel_late ")
+    assert "XM_in" not in late
+    assert "XM_ip Y X VDD" in late and "XM_ne CLR ARMB VSS" in late
+    stripped = testmode.without_inverter_nmos(EXTRACTED_INVERTER, "x", "y")
+    assert "X27" not in stripped and "X29" in stripped and "X30" in stripped
+    swapped = "X28 y x VSS VSS sg13_hv_nmos w=0.3u l=10u\n"
+    assert testmode.without_inverter_nmos(swapped, "x", "y") == ""
+
+
+EXTRACTED_INVERTER = """X27 VSS x y VSS sg13_hv_nmos w=0.3u l=10u
+X29 VSS ARMB clr VSS sg13_hv_nmos w=0.3u l=0.45u
+X30 y x VDD VDD sg13_hv_pmos w=0.3u l=7u
+"""
+
+
+def test_missing_or_doubled_inverter_nmos_fails():
+    with pytest.raises(testmode.BenchError):
+        testmode.late_variant(PIXEL.replace("XM_in Y X VSS", "XM_in Y Z VSS"), "pixel_late")
+    with pytest.raises(testmode.BenchError):
+        testmode.without_inverter_nmos(EXTRACTED_INVERTER + EXTRACTED_INVERTER, "x", "y")
+
+
+@pytest.mark.parametrize("order", [(20.10e-6, 19.96e-6), (19.96e-6, 20.10e-6)])
+def test_spread_takes_the_widest_and_narrowest_nominal_rows(order):
+    widths = [20e-6] * 16
+    widths[3], widths[7] = order
+    widths[5], widths[12] = 15.8e-6, float("inf")
+    nominal = [row for row in range(16) if row not in (5, 12)]
+    assert testmode.spread_pct(widths, nominal) == pytest.approx(0.35)
+    assert testmode.spread_pct([20e-6] * 16, nominal) == 0
+
+
+def test_spread_without_complete_pulses_fails():
+    widths = [20e-6] * 15 + [float("inf")]
+    with pytest.raises(testmode.BenchError):
+        testmode.spread_pct(widths, range(16))
+    with pytest.raises(testmode.BenchError):
+        testmode.spread_pct([0.0] + widths[1:15], range(15))
+    with pytest.raises(testmode.BenchError):
+        testmode.spread_pct(widths, [0])
