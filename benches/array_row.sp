@@ -17,7 +17,9 @@ pixel array alone, one frame with a different code in every row
 .csparam lsb_time={lsb / ramp_slope}
 
 * to a microsecond after EM falls
-.tran 10n {em_stop + 1u}
+* The 2 ns maximum step keeps the tt frame clear of "timestep too small" as a latch clears
+* (failure note "Array bench stopped at the slow corner").
+.tran 10n {em_stop + 1u} 0 2n
 
 * data line, each code set one clock cycle before its row's write
 V_column_data column_data_source 0 PWL(0 {vrefl + code0*lsb}

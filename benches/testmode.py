@@ -32,6 +32,10 @@ STROBE_START = timing.STROBE_START
 STROBE_STOP = timing.STROBE_STOP
 RUN_END = STROBE_STOP + 1e-6
 
+# With the default 5 ns the slow test frame stopped with "timestep too small" as the outlier's latch
+# cleared (failure note "Whole-column frame stopped with timestep too small").
+MAX_STEP = 4e-9
+
 # cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
 MIM_AREA_FF = 1.5
 MIM_EDGE_FF = 0.04
@@ -261,7 +265,7 @@ XDUT vdd vddl 0 vrefh vrefl ramp_in ibias clk rst_n frame test data data data da
 .control
 set num_threads=1
 save v(power) v(done) {saved} {' '.join(f'v(flags{row})' for row in range(rows))}
-tran 5n {end:.6g}
+tran 5n {end:.6g} 0 {MAX_STEP:.3g}
 meas tran strobed_power avg v(power) from={STROBE_START:.6g} to={STROBE_STOP:.6g}
 let column_uw = strobed_power*1e6
 print column_uw
