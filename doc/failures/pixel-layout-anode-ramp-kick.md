@@ -8,8 +8,8 @@ Row 15 kept another offset because AZ is global. Every row write closes the AZ s
 
 | Test frame, nominal pixels, extracted array | tt | slow | fast |
 | --- | --- | --- | --- |
-| first layout (review run), spread (ns) | 138 | 125 | 143 |
-| P shielded, spread (% FS) | 0.233 | | |
-| P shielded and the AZ pulse, spread (% FS) | 0.176 | 0.120 | FAST |
+| first layout (review run), spread (% FS) | 0.35 | 0.31 | 0.36 |
+| P shielded, spread (% FS) | 0.233 | stopped | not run |
+| P shielded and the AZ pulse, spread (% FS) | 0.176 | 0.120 | 0.136 |
 
 The spread is still above the 0.1% FS that the plan gives the pixel's INL. What is left comes in steps between groups of rows, the kick of the anodes that fall first on the pixels still waiting, plus a gradient of about 30 ns over the rows that the array bench shows even with its 50 ohm bench ramp.

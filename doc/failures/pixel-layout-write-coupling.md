@@ -14,4 +14,4 @@ Most of the excess came from one wire. The dummy's gate reached WR on a Metal2 r
 | EM | 0.081 | 0.080 |
 | MID | 0.189 | 0.184 |
 
-These come from `signoff extract signoff/pixel_array.toml pixel`, and X of pixel 7 in the extracted array has the same figures. With the pair matched, the lone extracted pixel of the test-mode trim deck gives a code-128 pulse 0.027% FS long at tt, where pixel_tran gave 1.04% FS before.
+These come from `signoff extract signoff/pixel_array.toml pixel`, and X of pixel 7 in the extracted array has the same figures. With the pair matched, the lone extracted pixel of the test-mode trim deck gives a code-128 pulse 0.027% FS long at tt (pixel_tran, a different deck that was not rerun, had given 1.04% FS on the first layout). The array bench now gives a worst error of 0.20, 0.32 and 0.35% FS at tt, slow and fast, against 0.93 to 1.35% FS before, and a copy of the column deck with a 4 ns maximum step gives 0.165% FS at tt, where the committed deck stopped (failure note "Array bench stopped at the slow corner").
