@@ -37,19 +37,11 @@ def top_level():
     add("")
     add("* sequencer, run by Icarus through d_cosim (model tam_sequencer in the deck)")
     rows_out = names("d_sel", ROWS, True) + names("d_wr", ROWS, True)
-    misc_out = (["d_arm", "d_kick", "d_done"] + names("d_flags", ROWS, True) + ["d_cmp_clk", "d_em", "d_az_rows"]
+    misc_out = (["d_arm", "d_kick", "d_done"] + names("d_flags", ROWS, True) + ["d_cmp_clk", "d_em", "d_az"]
                 + names("d_code", BITS, True))
     add(f"a_sequencer [{' '.join(digital_in)}]")
     add(f"+ [{' '.join(rows_out)}")
     add(f"+ {' '.join(misc_out)}] tam_sequencer")
-    add("")
-
-    add("* AZ closes once more from KICK to ARM. Every later row write drives MID of the rows already")
-    add("* written to Y, and MID reaches X through the open X-side switch, so without this pulse the")
-    add("* last row written keeps another offset.")
-    add("a_arm_low d_arm d_arm_low tam_inverter")
-    add("a_kick_window [d_kick d_arm_low] d_kick_window tam_and")
-    add("a_az [d_az_rows d_kick_window] d_az tam_or")
     add("")
 
     add("* sequencer outputs")

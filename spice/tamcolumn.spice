@@ -13,14 +13,7 @@ a_inputs [CMP_OUT DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 TEST FRAME RST
 * sequencer, run by Icarus through d_cosim (model tam_sequencer in the deck)
 a_sequencer [d_cmp_out d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0 d_test d_frame d_rst_n d_clk]
 + [d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_wr15 d_wr14 d_wr13 d_wr12 d_wr11 d_wr10 d_wr9 d_wr8 d_wr7 d_wr6 d_wr5 d_wr4 d_wr3 d_wr2 d_wr1 d_wr0
-+ d_arm d_kick d_done d_flags15 d_flags14 d_flags13 d_flags12 d_flags11 d_flags10 d_flags9 d_flags8 d_flags7 d_flags6 d_flags5 d_flags4 d_flags3 d_flags2 d_flags1 d_flags0 d_cmp_clk d_em d_az_rows d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tam_sequencer
-
-* AZ closes once more from KICK to ARM. Every later row write drives MID of the rows already
-* written to Y, and MID reaches X through the open X-side switch, so without this pulse the
-* last row written keeps another offset.
-a_arm_low d_arm d_arm_low tam_inverter
-a_kick_window [d_kick d_arm_low] d_kick_window tam_and
-a_az [d_az_rows d_kick_window] d_az tam_or
++ d_arm d_kick d_done d_flags15 d_flags14 d_flags13 d_flags12 d_flags11 d_flags10 d_flags9 d_flags8 d_flags7 d_flags6 d_flags5 d_flags4 d_flags3 d_flags2 d_flags1 d_flags0 d_cmp_clk d_em d_az d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] tam_sequencer
 
 * sequencer outputs
 * The 2k resistors stand for the output resistance of the logic's last gates.

@@ -3,7 +3,3 @@
 * 1 ns edges, as a 1.2 V gate gives into its wire. With 0.2 ns edges the black write, which
 * raises fourteen WR lines at once, stopped whole-column frames with "timestep too small".
 .model tam_dac dac_bridge(out_low=0 out_high={vddl} t_rise=1n t_fall=1n)
-* gates on the sequencer's outputs
-.model tam_inverter d_inverter(rise_delay=0.1n fall_delay=0.1n)
-.model tam_and d_and(rise_delay=0.1n fall_delay=0.1n)
-.model tam_or d_or(rise_delay=0.1n fall_delay=0.1n)
