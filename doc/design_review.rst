@@ -6,8 +6,9 @@ failing case worked through the plan, and each was fixed in the plan before desi
 second reading of the plan later added case 10. Cases 11 to 15 come from the review of the first
 cut of the whole column. The black-level fix changed the architecture (new KICK and ARM phases and
 a black write), so it was reviewed twice more from the specification and the changed plan alone:
-cases 16 to 19 come from the first of these reviews and 20 to 23 from the second. No limit of the
-specification was changed.
+cases 16 to 19 come from the first of these reviews and 20 to 23 from the second. Cases 24 to 35
+come from the review of the drawn and extracted column and of the sequencer's first flow. No limit
+of the specification was changed.
 
 .. list-table::
    :header-rows: 1
@@ -192,4 +193,93 @@ specification was changed.
      - margin
      - Each row write sets or clears its row's flag, reset clears them all, and AZ stays low outside
        the row writes.
-     - tamseq; the self-checking logic bench is pending
+     - logic bench (logic_bench)
+   * - 24
+     - On a seeded image that the project had not run (one code-0 row, a 0 to 255 step between
+       rows), the whole-column frame at typical stopped with "timestep too small" as a latch
+       flipped, with gmin at 1e-10 in place. gmin had only moved the stop.
+     - blocks
+     - The array bench gave a 36 s copy of the stop. Newton fails on a long step into a latch's
+       regeneration and then fails at every smaller step, even with 100 iterations. The column
+       frames keep their steps under 4 ns and no longer set gmin. The failure note records the runs.
+     - column, column_black; `make images` (document "Column frames on seeded images")
+   * - 25
+     - Every pulse on the extracted array was 1.2 to 1.3% FS long. X coupled 0.489 fF to WR and
+       0.293 fF to WRB through the wiring, and their opposite edges at the end of the write left
+       about 0.65 fC on X, about 1% FS.
+     - margin
+     - The dummy's WR wire no longer runs between two X risers. X's two dummy ends are joined on
+       Metal1 below the switch and leave on one riser, so WR and WRB now couple 0.277 and 0.289 fF.
+     - column bench, project row pulse_error (at most 1% FS at every corner)
+   * - 26
+     - tamseq writes every black row at once. In an array the row lines are shared, so a column
+       with a lit pixel of code 1 to 13 in a black-written row would clear that pixel too.
+     - margin (array)
+     - None in the one-column IP. The datasheet gives the rule for an array: black rows one at a
+       time, with lit pixels of the row held at the ramp's hold level, about 0.25 us a black row.
+     - datasheet, "Black in an array of columns" (not simulated)
+   * - 27
+     - A failure note still gave the dropped code-255 black write as the design, and the array
+       picture was 160 x 2342 pixels, a thin strip at the README's width.
+     - minor
+     - The note records both steps of the black write. The pictures are drawn across the page with
+       a scale bar and a key of the layers.
+     - `make plots`
+   * - 28
+     - The test frame had no late pixel, because the trim only makes Cc smaller. Moving the late
+       scan past EM's fall would have passed every row, and a pixel stuck on is caught only there.
+     - blocks (coverage)
+     - Row 12 of the bench's copy of the array has no NMOS in its first inverter, so its anode
+       never falls.
+     - testmode bench, project row testmode_late
+   * - 29
+     - Fourteen identical code-128 pixels of the test frame spread 0.35% FS. Each anode coupled
+       4.15 fF to its own P, which is the ramp line during emission, and row 15 kept another
+       offset on MID because no later write reset it.
+     - margin
+     - P's top plate only over Cc, with VSS under the rest of the electrode (anode to P 1.43 fF),
+       and AZ closes once more from KICK to ARM. The spread fell to 0.18% FS but stays above the
+       plan's 0.1% FS, SPREAD_ATTEMPT_3
+     - testmode bench, project row testmode_spread (open, signoff/pending)
+   * - 30
+     - colbuf_ac and colbuf_settle loaded colbuf with about 1 pF, while the extracted data line is
+       about 0.1 pF. colbuf is compensated by its load, so the lighter load has the least margin.
+     - margin
+     - Both benches also drive the extracted array with no row written, and their rows read the
+       worse of the two loads (68.1 degrees and 97 ns at typical on the array).
+     - colbuf_ac, colbuf_settle (colbuf_stability, colbuf_settling)
+   * - 31
+     - The level shifters had never run at the highest VDD with the lowest VDDL, where their
+       1.08 V NMOS fights the strongest PMOS load.
+     - margin
+     - Two crossings at ss with VDD 3.6 V and VDDL 1.08 V, at 0 C and 70 C, for every block's
+       shortest bench.
+     - `make crossings`, document "Crossings"
+   * - 32
+     - The X-side dummy's extracted junction was 5.13 um2 and 48.8 um, against 0.126 um2 and
+       1.44 um drawn.
+     - minor
+     - None in the layout. It is not diffusion: Magic writes a device with both ends on one net as
+       one terminal, and ext2spice fills the empty one from the net's Metal1 totals, because the
+       kit's rules give the hv diffusions no resistance class. In simulation it adds 4.4 fF to VDD,
+       which drops out of the trip, and about 0.1 pA at 70 C. The model bench's droop includes it.
+     - model bench (droop_70c_lsb)
+   * - 33
+     - FRAME rising while the late scan read pixel 15 left SEL[15] high one cycle into the new
+       frame and set FLAGS[15] and DONE from the hold latch's stale answer.
+     - logic
+     - SEL and the read are cleared on the edge where a frame starts.
+     - logic bench (logic_bench), two restarts inside scans
+   * - 34
+     - The routed sequencer took 260 uW at typical, which with the analog blocks' 286 uW put the
+       column over 500 uW.
+     - blocks
+     - The registers sit in eight groups behind the kit's clock gate, and an in-row counter with a
+       row-slot counter replaces the 11-bit cycle counter. The sequencer takes 35.7 uW.
+     - flow bench (power_uw); README, power
+   * - 35
+     - The configuration's node shunt of 1e12 ohm draws charge from X. It lengthens a simulated
+       pulse at code 128 by about 80 ns (0.2% FS) at typical, in every pixel figure of CI.
+     - minor
+     - None yet. The model bench's leakage deck lifts it, and the agreement figure carries it.
+     - model bench

@@ -2,10 +2,6 @@
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tamseq_cosim.vvp"]
 
 .include benches/parts/trip_options.spice
-* gmin is 1e-10 because without it the fast frames stopped with "timestep too small" (cause
-* unrecorded) as output latches of the extracted array cleared. The figures are the same with it
-* (failure note "Whole-column frame stopped with timestep too small").
-.option gmin=1e-10
 
 VTEST test 0 0
 

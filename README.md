@@ -25,9 +25,12 @@ The thick-oxide devices (sg13_hv) run on the 3.0 to 3.6 V drive supply VDD, and 
 | pixel_array | spice/pixel_array.spice, layout/pixel_array.tcl | 16 pixels in one column, drawn and extracted |
 | rowdrv, kickdrv | spice/rowdrv.spice | AZ, EM and ARM line drivers, KICK switch |
 | tamcolumn | spice/tamcolumn.spice (written by scripts/gen_tamcolumn.py) | top level |
-| tamseq | rtl/tamseq.sv, rtl/tamseq_cosim.sv | sequencer, run by Icarus inside ngspice (d_cosim) |
+| tamseq | rtl/tamseq.sv, rtl/openroad_clkgate.sv, rtl/tamseq_cosim.sv | sequencer, run by Icarus inside ngspice (d_cosim), placed and routed by the kit's stock OpenROAD flow (flow/) |
+| model | model/*.py | Python column model (numpy, scipy), its parameters from the model bench |
 
-![Pixel layout](doc/pixel_layout.png) ![Pixel array layout](doc/pixel_array_layout.png)
+![Pixel layout](doc/pixel_layout.png)
+
+![Pixel array layout](doc/pixel_array_layout.png)
 
 The pictures of the pixel and of the array are drawn from the GDS by scripts/plot_layout.py (`make plots`).
 
@@ -37,50 +40,11 @@ The datasheet is doc/datasheet.md. doc/design_review.rst keeps the reviews of th
 
 ## Results
 
-The figures below were printed by one clean-clone run of `.ci/run` on commit "Corners closed, code 0 black, pixel and array drawn and extracted", with this machine's 8 cores and an empty HOME. It took 28 minutes 9 seconds of wall time. A second clean-clone run, on commit "Array bench and test-mode trim take their facts from one place", printed the same figures in 29 minutes 47 seconds. Earlier clean-clone runs of the same sources, before they were committed in one piece, printed the same figures in 28 to 44 minutes. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF OPEN: every row that ran was met, and the rows that did not run are those of the parts not built yet (the model, the logic bench and reset test, the flow), all on signoff/pending.
-
-Rows on a pixel (column, column_black, testmode, pixel_mc, anode_drive, startup) come from the extracted layout: the column benches from the extracted array, the one-pixel benches from the extracted pixel, as each run's cells.spice shows (signoff's own table labels them "schematic" or "configured"). Every other block is simulated from its schematic. No figure comes from the model.
-
-| Row | Limit | tt | slow | fast | Status |
-| --- | --- | --- | --- | --- | --- |
-| pw_inl, pulse-width INL (% FS) | at most 1.5 | 0.186 | 0.118 | 0.281 | met (extracted array) |
-| pw_sigma, mid-code sigma, 30 samples (% FS) | at most 3 | 0.239 | | | met (extracted pixel) |
-| pw_sigma_stretch (% FS) | at most 1.5 | 0.239 | | | met (stretch, extracted pixel) |
-| colbuf_offset, sigma of 30 samples (mV) | at most 6 | 1.37 | | | met (schematic) |
-| anode_high, drop at 100 nA (V) | at most 0.2 | | 0.0016 | | met (extracted pixel) |
-| testmode_flags, misflagged pixels | 0 | 0 | 0 | 0 | met (extracted array and pixel) |
-| testmode_outlier (% FS) | 10 to 11 | 10.68 | 10.69 | 10.25 | met (extracted array and pixel) |
-| testmode_near (% FS) | 3 to 4 | 3.64 | 3.58 | 3.46 | met (extracted array and pixel) |
-| column_power (uW) | at most 500 | 286.1 | | | met (extracted array) |
-| model_agreement (% FS) | at most 1 | | | | open: the model is not built yet |
-| function_typ, pixels within 2% FS | 16 | 16 | | | met (extracted array) |
-| function, pixels within 2% FS | 16 | 16 | 16 | 16 | met (extracted array) |
-| colbuf_stability, phase margin (deg) | at least 50 | 79.1 | 79.8 | 78.4 | met (schematic) |
-| rampbuf_stability, phase margin (deg) | at least 50 | 71.5 | 76.2 | 66.1 | met (schematic) |
-| pixel_startup, first-pulse error (% FS) | at most 0.5 | 0.012 | 0.001 | 0.022 | met (extracted pixel) |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | open: not built yet |
-| black_level, dark code-0 rows, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
-| black_stress, dark rows of 14, project row | at least 14 | 14 | 14 | 14 | met (extracted array) |
-| black_stress_lit, codes 1 and 2 lit, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
-| colbuf_range, following span (mV), project row | at most 1 | 0.037 | 0.033 | 0.045 | met (schematic) |
-| rampbuf_range, following span (mV), project row | at most 1 | 0.010 | 0.009 | 0.011 | met (schematic) |
-| colbuf_settling, 0 to 255 and back (ns), project row | at most 600 | 263 | 288 | 238 | met (schematic) |
-
-signoff/pixel_array.toml, on the same run: drc, lvs and pex pass for pixel and pixel_array, pixel.area_um2 is 400 um2 (at most 400), the array bench gives 16 of 16 pixels at every corner, and its planted layout fault (row 0's row lines left open at the array edge) is caught by lvs. In signoff/tamcolumn.toml the planted circuit fault (the ramp buffer's nulling resistor drawn 4 um long in place of 40 um) is caught by rampbuf_stability.
-
-column_power is the average supply power over the span in which the test frame strobes the comparator every cycle while the ramp runs. The sequencer runs in Icarus, so its own power is not in it.
-
-The column bench of the same run gave these widths at tt, against the ideal (k - 0.5) x 156.25 ns:
-
-![Anodes of one frame at tt](doc/column_anodes_tt.png)
-
-On the extracted array every pulse lies above its ideal width, by up to 1.23% FS at tt and slow and 1.28% FS at fast (worst_error_pct). The offset is nearly the same for every code, so INL stays under 0.3% FS. It comes from the extracted couplings of the global lines onto the storage node (ARMB, AZ and AZB about 0.15 to 0.18 fF each, KICK wiring 0.33 fF), and it is larger than the plan's 1% FS budget for systematic error, though inside the 2% FS window of the function rows. The code-0 anodes stay below 0.1 V all frame (0.075, 0.058 and 0.093 V at tt, slow and fast).
-
-The column and black-level frames run with gmin at 1e-10. Without it their fast-corner frames stopped with "timestep too small" as output latches of the extracted array cleared, and what fails to converge there is not known; the tt frame gave the same figures with and without it. The stop came back once when only the order of the devices in three block netlists changed, so it must be expected again after any netlist change. The failure note "Whole-column frame stopped with timestep too small" records every setting tried. The items still open are listed in signoff/pending, which `make test` prints after the run.
+RESULTS_SECTION
 
 ## Running it
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice 45 (with d_cosim and Icarus support), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice 45 (with d_cosim and Icarus support), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, and the IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine:
 
@@ -98,7 +62,12 @@ make test
 | `make plots` | the layout pictures in doc/ |
 | `make sim-BENCH CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make crossings` | every block's shortest bench at the crossings of the specification's ranges, outside CI (document "Crossings") |
-| `make unit` | the pytest tests of the measurement scripts |
+| `make images` | the column frame on three seeded images, five frames side by side, outside CI (document "Column frames on seeded images") |
+| `make linearity` | the model bench at every corner, then the model's 256-code transfer (document "Pulse-width linearity from the model") and its curves |
+| `make logic` | the sequencer's logic testbench and reset test in Icarus |
+| `make flow` | the OpenROAD flow of the sequencer and its figures, about 2 minutes |
+| `make sequencer-plot` | the routed sequencer's picture in doc/ (after `make flow`) |
+| `make unit` | the pytest tests of the measurement scripts and the model |
 | `make test` | the whole check, as CI runs it |
 
 ## Benches
@@ -110,14 +79,17 @@ Every bench is a plain ngspice deck under benches/, or a Python command bench th
 | column | whole column, one normal frame, OLED loads | pixels_ok, pw_inl_pct, black_pixels (measured by benches/pulses.py) |
 | column_black | whole column, fourteen code-0 rows around codes 1 and 2, cut 1 us after EM | black_pixels, lit_ok |
 | array_row (signoff/pixel_array.toml) | the extracted array alone, one code a row, bench row lines through 50 ohm | pixels_ok |
-| testmode | trim of two pixels' Cc on a one-pixel deck with the column's row driver, kick driver and buffers, then one test frame of the whole column with 0.3 pF loads | misflagged, outlier_off_pct, near_off_pct, column_uw |
+| testmode | trim of two pixels' Cc on a one-pixel deck with the column's row driver, kick driver and buffers, then one test frame of the whole column with 0.3 pF loads and a stuck-on pixel in row 12 | misflagged, outlier_off_pct, near_off_pct, late_flagged, nominal_spread_pct, column_uw |
 | pixel_mc | dac8 at code 128, colbuf, rampbuf, biasgen, one pixel and its row driver | pw_mid_pct, 30 mismatch samples |
 | anode_drive | one pixel sourcing 100 nA | vdrop_v |
 | startup | one pixel, two frames from X at 0 V and at VDD | first_pulse_err_pct |
 | colbuf_offset | colbuf in unity gain at 1.4 V | offset_mv, 30 mismatch samples |
-| colbuf_ac, rampbuf_ac | loop gain with the line load | phase_margin_deg |
+| colbuf_ac, rampbuf_ac | loop gain with the lightest and the heaviest line load (colbuf: the extracted array and a 1 pF lump) | phase_margin_deg |
 | colbuf_follow, rampbuf_follow | following error at 0.8, 1.4 and 2.0 V | span_mv |
-| colbuf_settle | dac8 and colbuf, code 0 to 255 and back into the data line | settle_ns |
+| colbuf_settle | dac8 and colbuf, code 0 to 255 and back, into a 1 pF lump and into the extracted array | settle_ns |
+| model | command bench: dac8 and colbuf over 256 codes, rampbuf on the bench ramp, the MIM plates, three extracted-pixel writes, leakage at 70 C, .noise of the write, then one extracted pixel at code 128 with the data path and row 0's drivers | pw_error_pct, inl_pct and the model's parameters (benches/model_bench.py) |
+| logic | tamseq in Icarus against a model of the frame table (tb/), and the reset test | failures, unknown_outputs |
+| flow | tamseq through the stock OpenROAD flow at 40 ns, slow and fast corners with a 5% derate, then its routed netlist in the logic testbench | setup_slack_ns, hold_slack_ns, route_violations, area_um2, power_uw |
 | pixel_tran, dac8_inl, lshv_tran, sensecomp_tran | development benches, run by `make sim-BENCH` | |
 
 The column bench writes 0, 255 and 0 on its first three rows, so the data line must settle both full-scale steps within a row, and then alternates between the halves of the DAC tree.

@@ -16,6 +16,30 @@ The first clean-clone run with those settings still stopped both fast frames, th
 
 One change at a time on that copy: with every OLED load replaced by 20 fF, without the B source that sums the supply power, and with both gone, the stop came at the same 16.5916 us, so neither the OLED model nor any B source is its cause. Trapezoidal integration (16.5922 us) and 100 Newton iterations a point (16.5916 us) stopped too. The OLED diode as a SPICE diode, Sparse 1.3 in place of KLU, and gmin at 1e-10 ran through, and gmin at 1e-10 also ran through the copy with neither the OLED loads nor the power source. Sparse 1.3 in the column and black-level decks then ran five of the six frames (both benches at three corners) but stopped the whole-column frame at tt at 37.52 us, again as a latch cleared (row 13, code 128). With gmin at 1e-10 and KLU all six ran through (`signoff sim signoff/tamcolumn.toml column column_black --corner tt,slow,fast -j 6`): 16 of 16 pixels, INL 0.186, 0.118 and 0.281% FS at tt, slow and fast, 2 of 2 black rows, and 14 of 14 black rows with 2 of 2 lit in the black-level frame.
 
-We have not found what fails to converge. The message names no node and no device, so the failed test was one that records neither; the kit's MOS and rppd models are OpenVAF builds with no limiting, and the kit's rppd model uses gmin only in its junction terms, which its source says a poly resistor does not have. gmin at 1e-10 does not move the figures: the tt frame gave INL 0.186% FS and a worst error of 1.23% FS both with it and without it. The column and black-level decks set it; the testmode decks, which ran at every corner without it, do not.
+For a while we did not find what failed to converge. The message named no device, gmin at 1e-10 did not move the figures (the tt frame gave INL 0.186% FS and a worst error of 1.23% FS both with it and without it), and the stop depended on the order of the devices in the netlist: when lshv, rampbuf and sensecomp were redrawn with wires, xschem wrote their devices in a new order, and the next clean-clone run stopped the fast whole-column frame again, at 47.53 us. Their old instance order was put back.
 
-The stop depends on the order of the devices in the netlist. When biasgen, colbuf, lshv, rampbuf and sensecomp were redrawn with wires, xschem wrote the devices of the last three in a new order, with the same devices, nets and parameters. The next clean-clone run stopped the fast whole-column frame again, at 47.53 us, with the same "cause unrecorded". The instances in those three schematics were put back in their old order, so their netlists are again the same text as before, and the frames run as they did. Any change to a netlist in the column, even one that keeps the circuit, can therefore bring the stop back, and the fix is still to be found.
+On seeded images (`make images`), the column frame at tt stopped again with gmin at 1e-10 in place: image 2 at 16.5908 us, in the black write, reported on node "vdd". A copy of that run with the latch nodes of four pixels saved showed the code-0 row's latch flipping at the stop (CLR at 1.12 V and rising, CLRB at 3.02 V and falling, Y at 1.29 V), as in every stop before. One change at a time on copies of the same run folder (the same deck, cells and sequencer, about 7 minutes to the stop):
+
+| Change | Result |
+| --- | --- |
+| none | stopped at 16.5908 us |
+| the X dummy's extracted junction set to its drawn 0.126 um2 and 1.44 um | stopped at 50.8226 us, as row 0's latch flipped |
+| 10 pF in place of the bench's 10 nF on VDD and VDDL | ran to the end |
+| the 671 extracted capacitors below 10 aF left out | ran to the end |
+| 0.1 ohm ESR in series with each 10 nF, with and without gmin at 1e-10 | ran to the end |
+
+The ESR looked like a cure, but the project's own image at fast then stopped at 32.51 us, again as a latch flipped, so it only moved the stop. A copy that started from the node voltages at 16.575 us, with the sequencer's lines held at their levels, flipped the same latch without a stop.
+
+The redrawn pixel gave a far shorter case. The array bench (signoff/pixel_array.toml) with KLU stops at tt at 26.8907 us after 36 s of CPU, reported on row 0's WR line, as pixel 8's latch flips (CLR 0.86 to 1.04 V, CLRB 3.22 to 3.08 V in the last step). Its last accepted steps were 10 ns long, the longest that the deck allows, so the integrator stepped into a regeneration that takes a few nanoseconds. Changes on copies of that run:
+
+| Change | Result |
+| --- | --- |
+| none | stopped at 26.8907 us |
+| 100 Newton iterations a time point in place of 10 (itl4) | stopped at the same time |
+| gmin 1e-10; reltol 1e-3; no rshunt; the extracted capacitors below 10 aF left out; the dummy's junction at its drawn size | each ran to the end |
+| trtol 1 in place of 7, so that the truncation error keeps the steps short | ran to the end |
+| a 5 ns maximum step | ran to the end |
+
+So Newton fails on the step into a latch's flip, and once it has failed it does not recover at any smaller step, not even with ten times the iterations. A circuit that is sound at vanishing steps, where every node with capacitance is pinned, cannot do that, so we take the failure to lie in the simulator's state after the rejected step rather than in the circuit. We have not found the element or the code path. Everything else that we changed only moves the trajectory, which is why the stop came and went with gmin, the solver's pivot order, the device order, the image and the extraction.
+
+What does address it is the step into the flip. The column and black-level frames now keep their steps under 4 ns, as the test frame (4 ns) and the array bench (2 ns) already do, and no longer set gmin. The steps stay shorter than the latch's regeneration, and the same decks ran the project's images and the seeded ones at every corner (document "Column frames on seeded images").
