@@ -104,7 +104,7 @@ N 710 50 710 110 {}
 N 710 110 740 110 {}
 N 740 110 740 200 {}
 T {NMOS mirror, strong inversion for low offset} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 50 0 0 {name=M9 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 50 0 0 {name=M9 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 860 80 860 110 {}
 N 860 50 890 50 {}
 N 890 50 890 110 {}
@@ -113,7 +113,7 @@ N 860 110 860 200 {}
 N 860 -100 1000 -100 {}
 N 1000 -100 1100 -100 {}
 C {lab_wire.sym} 940 -100 0 0 {name=l6 lab=FIRST}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -400 0 0 {name=M10 l=1u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -400 0 0 {name=M10 l=1u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1000 -100 1000 100 {}
 N 1000 160 1000 200 {}
 T {wire estimate} 1010 120 0 0 0.2 0.2 {}
@@ -121,8 +121,8 @@ C {sg13g2_pr/rppd.sym} 1180 -100 3 0 {name=R1 w=0.5u l=40u model=rppd body=VSS s
 N 1100 -100 1150 -100 {}
 N 1210 -100 1270 -100 {}
 C {lab_wire.sym} 1250 -100 0 0 {name=l7 lab=ZERO}
-T {20.7 kohm, above 1/gm of M9 (13.5 kohm): left-half-plane
-zero near 5 MHz, 66 deg at ff instead of 47 deg with 10 kohm} 1020 -190 0 0 0.2 0.2 {}
+T {20.7 kohm, above 1/gm of M9 (13.5 kohm at 9 uA,
+3.3 kohm at 36 uA): left-half-plane zero near 5 MHz} 1020 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -100 3 0 {name=C1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 N 1330 -100 1400 -100 {}
 T {2 pF Miller cap: unity gain near 3 MHz,
@@ -135,7 +135,7 @@ N 1400 50 1430 50 {}
 N 1430 50 1430 110 {}
 N 1430 110 1400 110 {}
 N 1400 110 1400 200 {}
-T {4x the mirror W/L at 4x its current, so FIRST sits
+T {16x the mirror W/L at 16x its current, so FIRST sits
 at the mirror Vgs and the systematic offset is nil} 1200 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -270 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 N 1400 -430 1400 -460 {}
@@ -145,8 +145,8 @@ N 1430 -460 1400 -460 {}
 N 1400 -460 1400 -500 {}
 N 1320 -400 1360 -400 {}
 C {lab_pin.sym} 1320 -400 0 0 {name=l8 lab=PBIAS}
-T {9 uA: 7 uA lowered the output pole
-and gave 55 deg at ff with 2 pF} 1300 -580 0 0 0.2 0.2 {}
+T {36 uA: the ramp line's 2 pF recovers through 1/gm of M9
+in about 7 ns after the falling anodes kick it} 1300 -580 0 0 0.2 0.2 {}
 N 1400 -370 1400 -100 {}
 N 1400 -100 1400 20 {}
 N 1400 -100 1560 -100 {}
