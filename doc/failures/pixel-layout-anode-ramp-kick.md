@@ -11,9 +11,9 @@ Row 15 kept another offset because AZ is global. Every row write closes the AZ s
 | first layout (review run), spread (% FS) | 0.35 | 0.31 | 0.36 |
 | P shielded, spread (% FS) | 0.233 | stopped | not run |
 | P shielded and the AZ pulse, spread (% FS) | 0.176 | 0.120 | 0.136 |
-| and rampbuf's output stage at 36 uA, spread (% FS) | 0.061 | not run | not run |
+| and rampbuf's output stage at 36 uA, spread (% FS) | 0.061 | not run | 0.068 |
 
-The spread is still above the 0.1% FS that the plan gives the pixel's INL. What is left comes in steps between groups of rows, the kick of the anodes that fall first on the pixels still waiting, plus a gradient of about 30 ns over the rows that the array bench shows even with its 50 ohm bench ramp.
+With the AZ pulse the spread was still above the 0.1% FS that the plan gives the pixel's INL. What is left comes in steps between groups of rows, the kick of the anodes that fall first on the pixels still waiting, plus a gradient of about 30 ns over the rows that the array bench shows even with its 50 ohm bench ramp.
 
 ## Ramp buffer output stage
 
@@ -21,5 +21,5 @@ The ramp line is about 2 pF (1.1 pF of wire and sixteen coupling capacitors of a
 
 We checked this on a deck with the heavy load of the rampbuf_ac bench, at tt on the schematic, where a 37.8 fC current pulse of 3 ns was drawn from the line while it followed the 30 mV/us ramp, and the crossing times of levels just above the line were compared with a twin buffer that saw no pulse. The longest wait was 36 ns with the original buffer, 53 ns and 45 ns with 5.4 pF and 15 pF of MIM on the line, 11 ns with the output stage at four times its current and 9 ns at eight times. We took four times. M9 is now 32/2 um and M10 160/1 um, so the stage runs at 36 uA with M9 still at the mirror's current density and no systematic offset. The phase margin with the heavy line rose to 112, 119 and 104 deg at tt, slow and fast (rampbuf_ac, schematic), because the output pole moved out with gm. rampbuf_follow gives a span of 0.010, 0.009 and 0.010 mV and a lag of 1.40, 1.46 and 1.39 mV, as before, and the buffer draws 42 uA from VDD instead of 14.7 uA.
 
-The test frame with this buffer (testmode at tt, extracted array and pixel, other blocks schematic) puts the nominal rows between 19.852 and 19.877 us, a spread of 0.061% FS, and meets the row at tt. Rows 0 to 6 lie within 5 ns of each other, rows 7 to 15 within 7 ns, and the two groups are 13 ns apart. misflagged is 0, late_flagged 1, the outlier 10.67% FS, the near pixel 3.60% FS, and column power 367.8 uW against 281.0 uW before. The slow and fast corners were not run with this buffer.
+The test frame with this buffer (testmode at tt, extracted array and pixel, other blocks schematic) puts the nominal rows between 19.852 and 19.877 us, a spread of 0.061% FS, and meets the row at tt. Rows 0 to 6 lie within 5 ns of each other, rows 7 to 15 within 7 ns, and the two groups are 13 ns apart. misflagged is 0, late_flagged 1, the outlier 10.67% FS, the near pixel 3.60% FS, and column power 367.8 uW against 281.0 uW in the earlier test-frame run at tt. At fast (same bench) the rows lie between 19.710 and 19.737 us, a spread of 0.068% FS, with rows 0 to 7 within 5 ns, rows 8 to 15 within 10 ns and 12 ns between the groups. misflagged is 0, late_flagged 1, the outlier 10.44% FS and the near pixel 3.50% FS. Column power at fast rose from 400.0 to 495.4 uW. The row carries its 500 uW only at tt, but the margin at fast is small. The slow corner was not run with this buffer.
 
