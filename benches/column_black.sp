@@ -4,7 +4,7 @@ tamcolumn black level, fourteen code-0 rows around codes 1 and 2, cut a microsec
 .include benches/parts/black_data.spice
 .include benches/parts/oled.spice
 .include benches/parts/column_dut.spice
-* steps under 4 ns, as in the column frame, for the latches' regeneration
+* steps under 4 ns, as in the column frame
 .tran 20n {em_rise + 1u} 0 4n
 
 .control

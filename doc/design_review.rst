@@ -238,9 +238,10 @@ of the specification was changed.
        offset on MID because no later write reset it.
      - margin
      - P's top plate only over Cc, with VSS under the rest of the electrode (anode to P 1.43 fF),
-       and AZ closes once more from KICK to ARM. The spread fell to 0.18% FS but stays above the
-       plan's 0.1% FS, SPREAD_ATTEMPT_3
-     - testmode bench, project row testmode_spread (open, signoff/pending)
+       and AZ closes once more from KICK to ARM, which brought the spread to 0.18% FS. The ramp
+       buffer's output stage then runs at four times its current (36 uA), so the line recovers
+       from the kick within about 10 ns.
+     - testmode bench, project row testmode_spread (at most 0.1% FS at every corner)
    * - 30
      - colbuf_ac and colbuf_settle loaded colbuf with about 1 pF, while the extracted data line is
        about 0.1 pF. colbuf is compensated by its load, so the lighter load has the least margin.

@@ -84,7 +84,7 @@ The figures come from the flow bench of the CI run that the README quotes, which
 | pixel | auto-zeroed self-biased inverter (0.3/7 um PMOS, 0.3/10 um NMOS), 6 x 6 um MIM coupling capacitor, 1.14 x 1.15 um kick capacitor, clear latch armed by ARMB, output gate set by EM, output inverter; drawn on a 20 x 20 um pitch, with P's top plate only over the coupling capacitor and VSS under the rest of the anode electrode | 1.0 uA trip current |
 | dac8 | 256 rppd units of 1 x 3.6 um (about 1 kohm), NMOS tree on the lower half, PMOS tree in an n-well on VREFH on the upper half, transmission gates at the root | 4.7 uA string current |
 | colbuf | folded cascode in unity gain, PMOS pair 50/1 um with ng=5 in its own n-well, 77.7 dB loop gain, 7.8 MHz unity gain | 20 uA plus its 5 uA bias |
-| rampbuf | two-stage Miller in unity gain, PMOS pair 100/2 um with ng=10, 20.7 kohm rppd and 2 pF MIM compensation | 14.7 uA plus its 5 uA bias |
+| rampbuf | two-stage Miller in unity gain, PMOS pair 100/2 um with ng=10, 20.7 kohm rppd and 2 pF MIM compensation, output stage at 36 uA so that the ramp line recovers from the anodes' kick within about 10 ns | 42 uA plus its 5 uA bias |
 | biasgen | NMOS diode for IBIAS, PMOS mirror to both buffers | 15 uA in all |
 | sensecomp | StrongARM latch against VDD/2 from a 2 Mohm rppd divider, own clock shifter, NAND hold latch, output shifted down to VDDL | 19 uW clocked every cycle |
 | lshv | cross-coupled level shifter with complementary outputs, thin-oxide input inverter | no static current |
