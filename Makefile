@@ -115,7 +115,7 @@ crossings: netlists generated layout
 
 # The column frame on three seeded images, five frames side by side, outside CI. A frame that
 # stops is a listed miss in the table, so the table is written whatever the verdict.
-IMAGES_RUN ?= the run of this checkout
+IMAGES_RUN ?= a run of `make images` on this checkout
 images: netlists rtl generated layout
 	cd benches && $(PYTHON) images.py ../build/images
 	signoff run images/tamcolumn_images.toml; \

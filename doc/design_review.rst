@@ -199,9 +199,10 @@ of the specification was changed.
        rows), the whole-column frame at typical stopped with "timestep too small" as a latch
        flipped, with gmin at 1e-10 in place. gmin had only moved the stop.
      - blocks
-     - The array bench gave a 36 s copy of the stop. Newton fails on a long step into a latch's
-       regeneration and then fails at every smaller step, even with 100 iterations. The column
-       frames keep their steps under 4 ns and no longer set gmin. The failure note records the runs.
+     - Not fixed. The array bench gave a 36 s copy: Newton fails on a step into a latch's
+       regeneration and then at every smaller step, even with 100 iterations, and every other
+       change tried only moves the stop. The column frames run with a 4 ns step and gmin 1e-10,
+       and three of five seeded frames still stop. The failure note records the runs.
      - column, column_black; `make images` (document "Column frames on seeded images")
    * - 25
      - Every pulse on the extracted array was 1.2 to 1.3% FS long. X coupled 0.489 fF to WR and

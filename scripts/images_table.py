@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write doc/images.md from a `make images` run: one line a frame, a stopped frame as a miss."""
 
-import csv
 import re
 import sys
 from pathlib import Path
@@ -14,15 +13,20 @@ FIGURES = ["function", "inl", "worst_error", "black_peak"]
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 
-def read_values(run):
-    values = {}
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"images_table: no {path}; run `make images` first")
-    with path.open() as table:
-        for line in csv.DictReader(table):
-            values[(line["row"], line["where"])] = float(line["value"])
-    return values
+FIGURE = re.compile(r"^(\w+) = ([-0-9.eE+]+)$", re.M)
+
+
+def read_figures(run, image, corner):
+    """Figures that benches/pulses.py printed for one frame, or None if it printed none."""
+    log = run / "spec" / image / corner / "post.log"
+    if not log.is_file():
+        return None
+    figures = {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))}
+    needed = ["pixels_ok", "pw_inl_pct", "worst_error_pct", "black_peak_v"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SystemExit(f"images_table: {log} lacks {', '.join(missing)}")
+    return [figures[name] for name in needed]
 
 
 def stop_time(run, image, corner):
@@ -33,9 +37,9 @@ def stop_time(run, image, corner):
     return float(match.group(1)) if match else None
 
 
-def frame_line(values, run, image, corner):
-    figures = [values.get((f"{image}_{name}", corner)) for name in FIGURES]
-    if all(figure is not None for figure in figures):
+def frame_line(run, image, corner):
+    figures = read_figures(run, image, corner)
+    if figures is not None:
         ok, inl, worst, peak = figures
         status = "met" if ok >= 16 and inl <= 1.5 and worst <= 1.0 and peak <= 0.3 else "missed"
         return f"| {image} | {corner} | {ok:.0f} | {inl:.3f} | {worst:.3f} | {peak:.3f} | {status} |"
@@ -49,7 +53,6 @@ def main(arguments):
     if len(arguments) != 3:
         raise SystemExit("usage: images_table.py RUN_FOLDER RUN_NAME OUTPUT")
     run, run_name, output = Path(arguments[0]), arguments[1], Path(arguments[2])
-    values = read_values(run)
     lines = [
         "# Column frames on seeded images",
         "",
@@ -67,14 +70,20 @@ def main(arguments):
               for name, seed in IMAGE_SEEDS.items()]
     lines += [
         "",
-        f"The figures below come from `make images` ({run_name}). INL is taken through the lowest "
+        f"The figures below come from {run_name}. INL is taken through the lowest "
         "and highest lit codes of the image, the worst error is the largest distance of a lit pulse "
         "from (k - 0.5) x 156.25 ns, and the black peak is the highest code-0 anode.",
         "",
         "| Image | Corner | Pixels within 2% FS | INL (% FS) | Worst error (% FS) | Black peak (V) | Status |",
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
-    lines += [frame_line(values, run, image, corner) for image, corner in FRAMES]
+    lines += [frame_line(run, image, corner) for image, corner in FRAMES]
+    lines += [
+        "",
+        "A frame that stopped with \"timestep too small\" is a listed miss with its stop time. The stops "
+        "examined so far came as a pixel's output latch flipped, and the failure note \"Whole-column "
+        "frame stopped with timestep too small\" records what was tried.",
+    ]
     output.write_text("\n".join(lines) + "\n")
 
 

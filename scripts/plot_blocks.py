@@ -71,7 +71,7 @@ def sigma(logs, picture, run_name):
     values = np.array(samples)
     figure, axes = plt.subplots(figsize=(8, 4), dpi=80)
     axes.hist(values, bins=12)
-    axes.set_xlabel("pulse width at code 128 against its ideal (% FS)")
+    axes.set_xlabel("pulse width at code 128 (% FS)")
     axes.set_ylabel("samples")
     axes.set_title(f"pixel_mc, {len(values)} mismatch samples at tt, extracted pixel, "
                    f"sigma {values.std(ddof=1):.3f}% FS ({run_name})")

@@ -40,7 +40,52 @@ The datasheet is doc/datasheet.md. doc/design_review.rst keeps the reviews of th
 
 ## Results
 
-RESULTS_SECTION
+The figures below were printed by one clean-clone run of `.ci/run` on commit "Column frames keep gmin 1e-10 with their 4 ns step: seeded images showed the step alone does not hold", with this machine's 8 cores and an empty HOME. It took 43 minutes 7 seconds of wall time, part of it beside `make linearity` and `make crossings` on the same machine. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF PASS as well: every row and the three planted faults passed, and signoff/pending is empty. The commits after it change documents only.
+
+Rows on a pixel (column, column_black, testmode, pixel_mc, anode_drive, startup, model) come from the extracted layout: the column benches from the extracted array, the one-pixel benches from the extracted pixel, as each run's cells.spice shows (signoff's own table labels them "schematic" or "configured"). colbuf_ac and colbuf_settle drive the extracted array as one of their two loads. The model rows come from the model, with its parameters from block runs of the extracted pixel and the schematic blocks. The logic rows come from Icarus and the flow rows from the routed sequencer. Every other block is simulated from its schematic.
+
+| Row | Limit | tt | slow | fast | Status |
+| --- | --- | --- | --- | --- | --- |
+| pw_inl, pulse-width INL (% FS) | at most 1.5 | 0.266 | 0.134 | 0.441 | met (extracted array) |
+| pw_sigma, mid-code sigma, 30 samples (% FS) | at most 3 | 0.233 | | | met (extracted pixel) |
+| pw_sigma_stretch (% FS) | at most 1.5 | 0.233 | | | met (stretch, extracted pixel) |
+| colbuf_offset, sigma of 30 samples (mV) | at most 6 | 1.37 | | | met (schematic) |
+| anode_high, drop at 100 nA (V) | at most 0.2 | | 0.0016 | | met (extracted pixel) |
+| testmode_flags, misflagged pixels | 0 | 0 | 0 | 0 | met (extracted array and pixel) |
+| testmode_outlier (% FS) | 10 to 11 | 10.67 | 10.68 | 10.44 | met (extracted array and pixel) |
+| testmode_near (% FS) | 3 to 4 | 3.60 | 3.55 | 3.50 | met (extracted array and pixel) |
+| column_power (uW) | at most 500 | 367.8 | | | met (extracted array; the sequencer adds 35.3 uW) |
+| model_agreement (% FS) | at most 1 | 0.135 | | | met (model against the extracted pixel) |
+| function_typ, pixels within 2% FS | 16 | 16 | | | met (extracted array) |
+| function, pixels within 2% FS | 16 | 16 | 16 | 16 | met (extracted array) |
+| colbuf_stability, phase margin (deg) | at least 50 | 68.1 | 66.8 | 69.5 | met (schematic colbuf into the extracted array) |
+| rampbuf_stability, phase margin (deg) | at least 50 | 112.2 | 118.6 | 104.4 | met (schematic) |
+| pixel_startup, first-pulse error (% FS) | at most 0.5 | 0.020 | 0.000 | 0.006 | met (extracted pixel) |
+| logic_bench, testbench failures | 0 | 0 | | | met (Icarus) |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met (Icarus) |
+| flow_setup, worst of slow and fast (ns) | at least 0 | 12.81 | | | met (routed, OpenRCX) |
+| flow_hold, worst of slow and fast (ns) | at least 0 | 0.140 | | | met (routed, OpenRCX) |
+| flow_route, DRC violations and unrouted nets | 0 | 0 | | | met (routed) |
+| black_level, dark code-0 rows, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
+| pulse_error, worst pulse error (% FS), project row | at most 1 | 0.178 | 0.309 | 0.342 | met (extracted array) |
+| black_stress, dark rows of 14, project row | at least 14 | 14 | 14 | 14 | met (extracted array) |
+| black_stress_lit, codes 1 and 2 lit, project row | at least 2 | 2 | 2 | 2 | met (extracted array) |
+| testmode_late, stuck pixel flagged late, project row | at least 1 | 1 | 1 | 1 | met (extracted array) |
+| testmode_spread, nominal code-128 pixels (% FS), project row | at most 0.1 | 0.061 | 0.060 | 0.068 | met (extracted array) |
+| colbuf_range, following span (mV), project row | at most 1 | 0.037 | 0.033 | 0.045 | met (schematic) |
+| rampbuf_range, following span (mV), project row | at most 1 | 0.010 | 0.009 | 0.010 | met (schematic) |
+| colbuf_settling, 0 to 255 and back (ns), project row | at most 600 | 263 | 288 | 238 | met (schematic, both loads) |
+| model_inl, the model's 256-code INL (% FS), project row | at most 1.5 | 0.005 | 0.008 | 0.005 | met (model) |
+
+signoff/pixel_array.toml, on the same run: drc, lvs and pex pass for pixel and pixel_array, pixel.area_um2 is 400 um2 (at most 400), the array bench gives 16 of 16 pixels at every corner, and its planted layout fault (row 0's row lines left open at the array edge) is caught by lvs. In signoff/tamcolumn.toml three planted faults are caught: the ramp buffer's Miller capacitor drawn 3.65 um wide in place of 36.5 um (rampbuf_stability), dac8's upper-tree bit-3 switches on the lower tree's gate order (model_inl, a figure of the model), and the late scan's pixel index counted one cycle late in tamseq (logic_bench).
+
+column_power is the average supply power of the analog blocks and pixels over the span in which the test frame strobes the comparator every cycle while the ramp runs. The sequencer runs in Icarus in that bench, so its own power comes from the flow bench: 35.3 uW at typical, with the switching activity of a normal frame of the logic testbench on the routed netlist. The column then takes 403.1 uW at typical against the specification's 500 uW.
+
+The column bench of the same run gave these widths at tt, against the ideal (k - 0.5) x 156.25 ns:
+
+![Anodes of one frame at tt](doc/column_anodes_tt.png)
+
+The column and black-level frames run with a 4 ns maximum step and gmin at 1e-10. Without them frames of the extracted array stopped with "timestep too small" as a pixel's output latch flipped, and what fails to converge is not known: every change tried (gmin, the step, the solver, the supplies' decoupling, the extracted junctions and couplings) only moved the stop. With both settings the project's own frames run at every corner, while three of five frames on seeded images still stopped (document "Column frames on seeded images"). The failure note "Whole-column frame stopped with timestep too small" records the runs. signoff/pending lists what is still open, and `make test` prints it after the run.
 
 ## Running it
 

@@ -67,11 +67,11 @@ tamseq is placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/
 
 | Figure | Value |
 | --- | --- |
-| Worst setup slack, slow and fast (ns) | FLOW_SETUP |
-| Worst hold slack, slow and fast (ns) | FLOW_HOLD |
-| Detailed-route violations and unrouted nets | FLOW_ROUTE |
-| Cell area (um2) | FLOW_AREA |
-| Power at typical, one normal frame of the logic testbench (uW) | FLOW_POWER |
+| Worst setup slack, slow and fast (ns) | 12.81 (slow), 13.21 (fast) |
+| Worst hold slack, slow and fast (ns) | 0.370 (slow), 0.140 (fast) |
+| Detailed-route violations and unrouted nets | 0 |
+| Cell area (um2) | 10438 |
+| Power at typical, one normal frame of the logic testbench (uW) | 35.3 |
 
 The figures come from the flow bench of the CI run that the README quotes, which reads OpenRCX parasitics and annotates every pin from a VCD of the logic testbench's normal frame. The routed netlist also runs through the whole logic testbench with no failure.
 
@@ -88,15 +88,15 @@ The figures come from the flow bench of the CI run that the README quotes, which
 | biasgen | NMOS diode for IBIAS, PMOS mirror to both buffers | 15 uA in all |
 | sensecomp | StrongARM latch against VDD/2 from a 2 Mohm rppd divider, own clock shifter, NAND hold latch, output shifted down to VDDL | 19 uW clocked every cycle |
 | lshv | cross-coupled level shifter with complementary outputs, thin-oxide input inverter | no static current |
-| tamseq | row timing and test sequencer in SystemVerilog, eight register groups behind the kit's clock gate (sg13g2_lgcp_1), placed and routed by the kit's stock OpenROAD flow | FLOW_POWER uW at typical (VDDL) |
+| tamseq | row timing and test sequencer in SystemVerilog, eight register groups behind the kit's clock gate (sg13g2_lgcp_1), placed and routed by the kit's stock OpenROAD flow | 35.3 uW at typical (VDDL) |
 
 ## Power
 
 | Part | Supply | tt (uW) | Source |
 | --- | --- | --- | --- |
-| Analog blocks and pixels, ramp running, comparator strobed every cycle | VDD, references, bias | COLUMN_UW | testmode bench, extracted array (column_power) |
-| Sequencer, one normal frame | VDDL | FLOW_POWER | flow bench, routed netlist |
-| Column | | TOTAL_UW | sum of the two, against the specification's 500 uW |
+| Analog blocks and pixels, ramp running, comparator strobed every cycle | VDD, references, bias | 367.8 | testmode bench, extracted array (column_power) |
+| Sequencer, one normal frame | VDDL | 35.3 | flow bench, routed netlist |
+| Column | | 403.1 | sum of the two, against the specification's 500 uW |
 
 The column_power row holds the transistor figure alone, because the sequencer runs in Icarus inside the column benches.
 
@@ -104,7 +104,19 @@ The column_power row holds the transistor figure alone, because the sequencer ru
 
 These come from the clean-clone CI run that the README's results table quotes, with the pixel array and the pixel extracted and the other blocks from their schematics.
 
-COLUMN_TABLE
+| Figure | Bench | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| Pixels within 2% FS of the ideal width, of 16 | column | 16 | 16 | 16 |
+| Pulse-width INL (% FS) | column | 0.266 | 0.134 | 0.441 |
+| Worst pulse error (% FS) | column | 0.178 | 0.309 | 0.342 |
+| Highest code-0 anode in the frame (V) | column | 0.065 | 0.051 | 0.081 |
+| Dark code-0 rows of 14 beside codes 1 and 2 | column_black | 14 | 14 | 14 |
+| Pulse-width sigma at code 128, 30 samples (% FS) | pixel_mc | 0.233 | | |
+| Test-mode misflagged pixels, stuck pixel flagged late | testmode | 0, 1 | 0, 1 | 0, 1 |
+| Outlier and near pixel offsets (% FS) | testmode | 10.67, 3.60 | 10.68, 3.55 | 10.44, 3.50 |
+| Spread of the thirteen nominal code-128 pixels (% FS) | testmode | 0.061 | 0.060 | 0.068 |
+| Model against transistors at code 128 (% FS) | model (slow and fast from `make linearity` on the same sources) | 0.135 | 0.123 | 0.233 |
+| Power while strobing, ramp running (uW) | testmode | 367.8 | | |
 
 ![Anodes of one frame at tt](column_anodes_tt.png)
 
@@ -144,7 +156,18 @@ The whole 256-code transfer comes from the model at each corner (`make linearity
 
 ## Block figures
 
-BLOCK_TEXT
+Each figure below comes from the same CI run. colbuf_ac and colbuf_settle drive two loads, a 1 pF lump and the extracted array with no row written, and their rows read the worse. Every other bench here runs its block's schematic. The crossings of process, supply, temperature and passives are tabled in the document "Crossings".
+
+| Figure | Bench | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| Column buffer offset sigma, 30 samples (mV) | colbuf_offset | 1.37 | | |
+| Column buffer phase margin, worse load (deg) | colbuf_ac | 68.1 | 66.8 | 69.5 |
+| Column buffer following span, 0.8 to 2.0 V (mV) | colbuf_follow | 0.037 | 0.033 | 0.045 |
+| Data step settling, 0 to 255 and back, worse load (ns) | colbuf_settle | 263 | 288 | 238 |
+| Ramp buffer phase margin (deg) | rampbuf_ac | 112.2 | 118.6 | 104.4 |
+| Ramp buffer following span (mV) | rampbuf_follow | 0.010 | 0.009 | 0.010 |
+
+The anode drops 0.0016 V from VDD at 100 nA (anode_drive, slow, extracted pixel), and the first pulse after power-up lies within 0.020, 0.000 and 0.006% FS of a settled pulse at tt, slow and fast (startup). The curves below come from `signoff sim` runs of colbuf_ac, rampbuf_ac and colbuf_settle at tt on the schematics before the ramp buffer's output stage was raised to 36 uA, so the rampbuf curves show the earlier buffer (71.5 deg into the ramp line). They were not redrawn after that change.
 
 ![Buffer loop gain](buffer_loops.png)
 ![Data-line settling](data_settling.png)

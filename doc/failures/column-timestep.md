@@ -42,4 +42,4 @@ The redrawn pixel gave a far shorter case. The array bench (signoff/pixel_array.
 
 So Newton fails on the step into a latch's flip, and once it has failed it does not recover at any smaller step, not even with ten times the iterations. A circuit that is sound at vanishing steps, where every node with capacitance is pinned, cannot do that, so we take the failure to lie in the simulator's state after the rejected step rather than in the circuit. We have not found the element or the code path. Everything else that we changed only moves the trajectory, which is why the stop came and went with gmin, the solver's pivot order, the device order, the image and the extraction.
 
-What does address it is the step into the flip. The column and black-level frames now keep their steps under 4 ns, as the test frame (4 ns) and the array bench (2 ns) already do, and no longer set gmin. The steps stay shorter than the latch's regeneration, and the same decks ran the project's images and the seeded ones at every corner (document "Column frames on seeded images").
+We then tried the step into the flip as the cause. The column and black-level frames kept their steps under 4 ns, as the test frame (4 ns) and the array bench (2 ns) already do, without gmin. On the seeded images (`make images`) three of five frames still stopped: image 1 at tt (28.19 us) and fast (34.03 us), and image 3 at tt (49.00 us). The shorter step is therefore another change that moves the stop, not a fix, and the cause remains unfound. The frames now keep both the 4 ns step and gmin at 1e-10, the pair that ran the project's own frames at every corner on the redrawn array, and the document "Column frames on seeded images" lists the misses.
