@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import pulses  # noqa: E402
 import timing  # noqa: E402
+from testmode import spiceinit  # noqa: E402
 from model import extraction, parameters, transfer  # noqa: E402
 
 COMPARE_CODE = 128
@@ -53,14 +54,6 @@ def bench_ramp_slope():
 def bench_references():
     return tuple(bench_setting("supplies.spice", rf"^V{name}\s+\S+\s+0\s+(\S+)\s*$", f"V{name}")
                  for name in ("REFL", "REFH"))
-
-
-def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {kit / model}" for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def run_deck(folder, name, text):
