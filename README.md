@@ -40,7 +40,7 @@ The datasheet is doc/datasheet.md. doc/design_review.rst keeps the reviews of th
 
 ## Results
 
-The figures below were printed by one clean-clone run of `.ci/run` on commit "Column frames keep gmin 1e-10 with their 4 ns step: seeded images showed the step alone does not hold", with this machine's 8 cores and an empty HOME. It took 43 minutes 7 seconds of wall time, part of it beside `make linearity` and `make crossings` on the same machine. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF PASS as well: every row and the three planted faults passed, and signoff/pending is empty. The commits after it change documents only.
+The figures below were printed by one clean-clone run of `.ci/run` on commit "Column frames keep gmin 1e-10 with their 4 ns step: seeded images showed the step alone does not hold", with this machine's 8 cores and an empty HOME. It took 43 minutes 7 seconds of wall time, part of it beside `make linearity` and `make crossings` on the same machine. signoff/pixel_array.toml ended SIGNOFF PASS and signoff/tamcolumn.toml SIGNOFF PASS as well: every row and the three planted faults passed. The commits after it change documents, the pending list (which now holds the project's own open item on the column frames' convergence stop) and one import in the model bench, whose tt run after it gave the same figures.
 
 Rows on a pixel (column, column_black, testmode, pixel_mc, anode_drive, startup, model) come from the extracted layout: the column benches from the extracted array, the one-pixel benches from the extracted pixel, as each run's cells.spice shows (signoff's own table labels them "schematic" or "configured"). colbuf_ac and colbuf_settle drive the extracted array as one of their two loads. The model rows come from the model, with its parameters from block runs of the extracted pixel and the schematic blocks. The logic rows come from Icarus and the flow rows from the routed sequencer. Every other block is simulated from its schematic.
 
