@@ -25,10 +25,11 @@ xbuf_line in_line data_line nbias_line vdd 0 colbuf
 .include benches/parts/data_line.spice
 
 * The feedback wire is inside the cell, so the loop is not broken. With a
-* feedback factor of exactly one, the closed-loop gain H gives the loop gain
-* as T = H / (1 - H) = v(out) / (v(in) - v(out)). Note that this reads 2 to 3
-* degrees above a copy of the cell broken at the feedback gate with 1 MH and 1 F,
-* because feedthrough from IN counts as loop gain here.
+* feedback factor of exactly one, the closed-loop gain H estimates the loop gain
+* as T = H / (1 - H) = v(out) / (v(in) - v(out)). With the 1 pF lump this reads
+* 2 to 3 degrees above a copy broken at the feedback gate. With the array alone it
+* reads far above the loop's return ratio, because the input and the feedback gate
+* reach OUT by different paths.
 .control
 set num_threads=1
 save v(in) v(out) v(in_line) v(data_line)

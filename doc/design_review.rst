@@ -285,3 +285,9 @@ of the specification was changed.
      - minor
      - None yet. The model bench's leakage deck lifts it, and the agreement figure carries it.
      - model bench
+   * - 36
+     - colbuf_stability is the closed-loop ratio H/(1-H). With the extracted array alone it reads
+       well above the loop's return ratio, which the project has not measured.
+     - docs
+     - README, datasheet and colbuf_ac's comment call it a closed-loop estimate.
+     - none

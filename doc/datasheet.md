@@ -156,20 +156,20 @@ The whole 256-code transfer comes from the model at each corner (`make linearity
 
 ## Block figures
 
-Each figure below comes from the same CI run. colbuf_ac and colbuf_settle drive two loads, a 1 pF lump and the extracted array with no row written, and their rows read the worse. Every other bench here runs its block's schematic. The crossings of process, supply, temperature and passives are tabled in the document "Crossings".
+Each figure below comes from the same CI run. colbuf_ac and colbuf_settle drive two loads, a 1 pF lump and the extracted array with no row written, and their rows read the worse. Every other bench here runs its block's schematic. The colbuf_stability figure is the closed-loop ratio H/(1-H). With the extracted array alone on the data line it reads well above the loop's return ratio, whose margin is lower and has not been measured by the project. The crossings of process, supply, temperature and passives are tabled in the document "Crossings".
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | Column buffer offset sigma, 30 samples (mV) | colbuf_offset | 1.37 | | |
-| Column buffer phase margin, worse load (deg) | colbuf_ac | 68.1 | 66.8 | 69.5 |
+| Column buffer closed-loop estimate H/(1-H), worse load (deg) | colbuf_ac | 68.1 | 66.8 | 69.5 |
 | Column buffer following span, 0.8 to 2.0 V (mV) | colbuf_follow | 0.037 | 0.033 | 0.045 |
 | Data step settling, 0 to 255 and back, worse load (ns) | colbuf_settle | 263 | 288 | 238 |
 | Ramp buffer phase margin (deg) | rampbuf_ac | 112.2 | 118.6 | 104.4 |
 | Ramp buffer following span (mV) | rampbuf_follow | 0.010 | 0.009 | 0.010 |
 
-The anode drops 0.0016 V from VDD at 100 nA (anode_drive, slow, extracted pixel), and the first pulse after power-up lies within 0.020, 0.000 and 0.006% FS of a settled pulse at tt, slow and fast (startup). The curves below come from `signoff sim` runs of colbuf_ac, rampbuf_ac and colbuf_settle at tt on the schematics before the ramp buffer's output stage was raised to 36 uA, so the rampbuf curves show the earlier buffer (71.5 deg into the ramp line). They were not redrawn after that change.
+The anode drops 0.0016 V from VDD at 100 nA (anode_drive, slow, extracted pixel), and the first pulse after power-up lies within 0.020, 0.000 and 0.006% FS of a settled pulse at tt, slow and fast (startup). The curves below come from `signoff sim` runs of colbuf_ac, rampbuf_ac and colbuf_settle at tt on the schematics before the ramp buffer's output stage was raised to 36 uA, so the rampbuf curves show the earlier buffer (71.5 deg into the ramp line). They were not redrawn after that change. What the curves and their axes call loop gain is the closed-loop estimate H/(1-H) of each buffer in unity gain, H being v(out)/v(in), so the colbuf curve on the extracted array overstates that loop's margin as above.
 
-![Buffer loop gain](buffer_loops.png)
+![Buffer loop gain, closed-loop estimate H/(1-H)](buffer_loops.png)
 ![Data-line settling](data_settling.png)
 
 ## Layout
