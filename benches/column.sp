@@ -8,8 +8,8 @@ tamcolumn whole column, one normal frame with OLED loads
 .control
 set num_threads=1
 save v(power) v(anode0) v(anode1) v(anode2) v(anode3) v(anode4) v(anode5) v(anode6) v(anode7) v(anode8) v(anode9) v(anode10) v(anode11) v(anode12) v(anode13) v(anode14) v(anode15)
-* Steps under 4 ns, with gmin 1e-10 from column_dut.spice (failure note "Whole-column frame
-* stopped with timestep too small")
+* Steps under 4 ns, as in the test frame. This only moves where ngspice 45 stops as a latch flips
+* (failure note "Whole-column frame stopped with timestep too small").
 tran 20n 58.9u 0 4n
 set wr_singlescale
 set wr_vecnames

@@ -120,13 +120,19 @@ SUPPLIES = f".include {ROOT}/benches/parts/supplies.spice\n"
 BIAS = "X_bias ibias nbias_data nbias_ramp vdd 0 biasgen\n"
 
 
-def bits(code_node="code"):
+def bits(hold, edge):
+    """dac8's code bits and their complements, stepping from code 0 to 255, one code every hold."""
     lines = []
     for bit in range(8):
-        weight = 2 ** bit
-        lines.append(f"B_bit{bit} bit{bit}_source 0 v = {{vdd}} * (floor((v({code_node}) + 0.5) / {weight})"
-                     f" - 2 * floor((v({code_node}) + 0.5) / {2 * weight}))")
-        lines.append(f"B_bar{bit} bar{bit}_source 0 v = {{vdd}} - v(bit{bit}_source)")
+        level = [((code >> bit) & 1) for code in range(parameters.CODES)]
+        points = [(0.0, level[0])]
+        for code in range(1, parameters.CODES):
+            if level[code] != level[code - 1]:
+                points += [(code * hold, level[code - 1]), (code * hold + edge, level[code])]
+        for name, inverted in ((f"bit{bit}", False), (f"bar{bit}", True)):
+            pairs = [f"{time:.6g} {'{vdd}' if value != inverted else '0'}" for time, value in points]
+            body = "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8))
+            lines.append(f"V_{name} {name}_source 0 pwl(\n+ {body})")
         lines.append(f"R_bit{bit} bit{bit}_source b{bit} 50")
         lines.append(f"R_bar{bit} bar{bit}_source bb{bit} 50")
     return "\n".join(lines) + "\n"
@@ -140,14 +146,23 @@ RAMP_PATH = ("X_rampbuf ramp_in ramp nbias_ramp vdd 0 rampbuf\n"
              "X_ramp_line ramp 0 cap_cmim w=11u l=11u\n")
 
 
+# The code steps once a microsecond, which colbuf settles to far below an LSB even after the
+# mid-scale carry, and each level is read just before the next step. A DC sweep of the code left the
+# unselected tree nodes with no path to a supply, and Newton on the kit's OSDI devices ran VDD to
+# NaN at one code (failure note "Operating point without the node shunt").
+CODE_HOLD = 1e-6
+CODE_EDGE = 2e-9
+CODE_READ = 0.95
+
+
 def data_deck(folder, header, netlist):
-    """dac8 into colbuf at every code, from one DC sweep of the code."""
+    """dac8 into colbuf at every code, from one transient that steps the code."""
     deck = deck_head("data levels of dac8 and colbuf at every code", header, netlist) + SUPPLIES + BIAS
-    deck += "V_code code 0 0\n" + bits() + DAC + RAMP_PATH
-    deck += """.control
+    deck += bits(CODE_HOLD, CODE_EDGE) + DAC + RAMP_PATH
+    deck += f""".control
 set num_threads=1
 save v(dac_out) v(data)
-dc V_code 0 255 1
+tran 10n {parameters.CODES * CODE_HOLD:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata data_levels.txt v(dac_out) v(data)
@@ -155,10 +170,12 @@ wrdata data_levels.txt v(dac_out) v(data)
 .end
 """
     run_deck(folder, "data", deck)
-    table = read_table(folder / "data_levels.txt", ["v(dac_out)", "v(data)"])
-    if len(table["v(data)"]) != parameters.CODES:
-        raise BenchError(f"the data sweep gave {len(table['v(data)'])} points")
-    return table["v(dac_out)"], table["v(data)"]
+    table = read_table(folder / "data_levels.txt", ["time", "v(dac_out)", "v(data)"])
+    read_at = (np.arange(parameters.CODES) + CODE_READ) * CODE_HOLD
+    if table["time"][-1] < read_at[-1]:
+        raise BenchError(f"the data steps ended at {table['time'][-1]:.4g} s")
+    return (np.interp(read_at, table["time"], table["v(dac_out)"]),
+            np.interp(read_at, table["time"], table["v(data)"]))
 
 
 def ramp_deck(folder, header, netlist):
@@ -326,8 +343,6 @@ def leakage_deck(folder, header, netlist, level, plate, kick_level):
     deck = deck_head("storage-node leakage at 70 C", header, netlist)
     deck += f""".include {folder / 'pixel_probe.spice'}
 .temp {LEAKAGE_TEMP}
-* The configuration's shunt from every node to ground would swamp femtoampere leakage.
-.option rshunt=1e20
 V_vdd vdd 0 {{vdd}}
 V_az az 0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.501u 0)
 V_azb azb 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
@@ -421,6 +436,7 @@ X_pixel data ramp sense kick wr wrb 0 vdd az azb em armb anode vdd 0 pixel
 C_anode anode 0 {BENCH_LOAD}
 V_half half 0 {{vdd/2}}
 .include {ROOT}/benches/parts/trip_options.spice
+.include {ROOT}/benches/parts/pixel_solver.spice
 .control
 set num_threads=1
 save v(anode) v(half)

@@ -26,6 +26,7 @@ V_half half 0 {vdd/2}
 * same integration as the column bench: one of 30 samples stopped at the trip on the
 * configuration's options
 .include benches/parts/trip_options.spice
+.include benches/parts/pixel_solver.spice
 
 .control
 set num_threads=1

@@ -147,6 +147,7 @@ def one_pixel_width(folder, header, netlist, variant, cell, run_name):
 .include benches/parts/supplies.spice
 .include benches/parts/row0.spice
 .include benches/parts/trip_options.spice
+.include benches/parts/pixel_solver.spice
 X_bias ibias nbias_data nbias_ramp vdd 0 biasgen
 V_data data_source 0 {{0.8 + {TEST_CODE} * 4.6875m}}
 R_data data_source data_in 50

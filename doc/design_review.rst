@@ -99,9 +99,9 @@ of the specification was changed.
      - Each unit of the stack has its own capacitance, 2 cp, so the series stays cp. The column and
        testmode decks keep their own integration options, because the configuration's stopped.
        On the extracted array the fast frames still stopped as output latches cleared, with no
-       node or device named; the column and black-level decks run with gmin at 1e-10, which ran
-       every corner without moving a figure. What fails to converge is not known, and the stop came
-       back once when only the order of devices in three block netlists changed.
+       node or device named. gmin at 1e-10 ran every corner for a time but only moved the stop,
+       and it is no longer set. The stop is ngspice 45's retry from a failed Newton iterate on the
+       kit's OSDI devices, and it is open in the pending list.
      - column and column_black benches at every corner (function, pw_inl, black_level,
        black_stress, black_stress_lit)
    * - 12
@@ -201,8 +201,9 @@ of the specification was changed.
      - blocks
      - Not fixed. The array bench gave a 36 s copy: Newton fails on a step into a latch's
        regeneration and then at every smaller step, even with 100 iterations, and every other
-       change tried only moves the stop. The column frames run with a 4 ns step and gmin 1e-10,
-       and three of five seeded frames still stop. The failure note records the runs.
+       change tried only moves the stop. The column frames run with a 4 ns step and ngspice's
+       default gmin; the stop is ngspice 45's own and open in the pending list. The failure note
+       records the runs.
      - column, column_black; `make images` (document "Column frames on seeded images")
    * - 25
      - Every pulse on the extracted array was 1.2 to 1.3% FS long. X coupled 0.489 fF to WR and
@@ -283,8 +284,10 @@ of the specification was changed.
      - The configuration's node shunt of 1e12 ohm draws charge from X. It lengthens a simulated
        pulse at code 128 by about 80 ns (0.2% FS) at typical, in every pixel figure of CI.
      - minor
-     - None yet. The model bench's leakage deck lifts it, and the agreement figure carries it.
-     - model bench
+     - No configuration sets a node shunt, and the column decks no longer raise gmin. The
+       operating points that then failed run from a nodeset of the supplies on the sparse solver
+       (failure note "Operating point without the node shunt").
+     - every pixel bench
    * - 36
      - colbuf_stability is the closed-loop ratio H/(1-H). With the extracted array alone it reads
        well above the loop's return ratio, which the project has not measured.

@@ -2,10 +2,6 @@
 .model tam_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tamseq_cosim.vvp"]
 
 .include benches/parts/trip_options.spice
-* gmin 1e-10 and the deck's 4 ns maximum step together ran the project's frames at every corner on
-* the extracted array. Neither is a cure: seeded images still stop as a latch flips (failure note
-* "Whole-column frame stopped with timestep too small", document "Column frames on seeded images").
-.option gmin=1e-10
 
 VTEST test 0 0
 

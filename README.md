@@ -87,7 +87,7 @@ The column bench of the same run gave these widths at tt, against the ideal (k -
 
 ![Anodes of one frame at tt](doc/column_anodes_tt.png)
 
-The column and black-level frames run with a 4 ns maximum step and gmin at 1e-10. Without them frames of the extracted array stopped with "timestep too small" as a pixel's output latch flipped, and what fails to converge is not known: every change tried (gmin, the step, the solver, the supplies' decoupling, the extracted junctions and couplings) only moved the stop. With both settings the project's own frames run at every corner, while three of five frames on seeded images still stopped (document "Column frames on seeded images"). The failure note "Whole-column frame stopped with timestep too small" records the runs. signoff/pending lists what is still open, and `make test` prints it after the run.
+The column and black-level frames run with a 4 ns maximum step, and no bench sets a node shunt or raises gmin. Frames of the extracted array can stop with "timestep too small" as a pixel's output latch flips, and one-pixel decks can fail their operating point: the kit's OSDI devices have no voltage limiting, so Newton can run away, and ngspice 45 retries a rejected step from the failed iterate. No setting of the decks removes either fault; settings only move where ngspice stops. The failure notes "Whole-column frame stopped with timestep too small" and "Operating point without the node shunt" record the runs. signoff/pending lists what is still open, and `make test` prints it after the run.
 
 ## Running it
 

@@ -2,6 +2,8 @@
 
 tamcolumn drives one column of sixteen tandem-OLED pixels with pulse-width modulation. Each pixel turns the code written during its row into an anode pulse of up to 40 us, timed by a shared ramp, and a test mode reads every pixel's edge back through a clocked comparator before the OLED stack is deposited.
 
+The figures on this page come from the clean-clone CI run of commit 8689b45, which ran every bench with a 1e12 ohm shunt from every node to ground and the column frames with gmin at 1e-10. No bench carries those settings now. The shunt alone lengthened a pixel's pulse by about 0.2% FS at code 128 (failure note "Operating point without the node shunt"). The README's results table gives the run without them, and says which rows it could not measure.
+
 Every figure on this page names the run that made it and whether it comes from the model, the schematic or the extracted layout. The pixel and the sixteen-pixel array are drawn and extracted, and the column benches simulate their extraction. The other analog blocks are simulated from their schematics. The results table in the README holds the sign-off figures of the last CI run.
 
 ## Pins
@@ -73,7 +75,7 @@ tamseq is placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/
 | Cell area (um2) | 10438 |
 | Power at typical, one normal frame of the logic testbench (uW) | 35.3 |
 
-The figures come from the flow bench of the CI run that the README quotes, which reads OpenRCX parasitics and annotates every pin from a VCD of the logic testbench's normal frame. The routed netlist also runs through the whole logic testbench with no failure.
+The figures come from the flow bench of that CI run, which reads OpenRCX parasitics and annotates every pin from a VCD of the logic testbench's normal frame. The routed netlist also runs through the whole logic testbench with no failure.
 
 ![Routed sequencer](sequencer_layout.png)
 
@@ -102,7 +104,7 @@ The column_power row holds the transistor figure alone, because the sequencer ru
 
 ## Column figures
 
-These come from the clean-clone CI run that the README's results table quotes, with the pixel array and the pixel extracted and the other blocks from their schematics.
+These come from that clean-clone CI run, with the pixel array and the pixel extracted and the other blocks from their schematics.
 
 | Figure | Bench | tt | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -138,13 +140,11 @@ The model bench (`signoff sim signoff/tamcolumn.toml model --corner CORNER`) mea
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The deck holds the pixel in auto-zero with colbuf driving DATA and integrates the noise of Ctot/Cc V(X) - V(P), the trip level that the held charge sets, from 25 kHz (the frame rate, below which the auto-zero takes the inverter's noise out) to 10 GHz. It runs on the sparse solver, because KLU breaks .noise, and an rppd resistor in the same run must give its 4kTR noise (it gave 1.00 of it at every corner). Most of the noise is colbuf's, held on Cc when X is isolated.
 
-Leakage is the current into X with X held at its trip point less half the full swing, the switches open as in emission, at 70 C and the corner's process, without the configuration's 1e12 ohm node shunt.
+Leakage is the current into X with X held at its trip point less half the full swing, the switches open as in emission, at 70 C and the corner's process.
 
 ### Agreement with the transistors
 
 The model bench runs one extracted pixel at code 128 with dac8, colbuf, rampbuf, biasgen and row 0's shifters and drivers, 0.3 pF on the anode (model_agreement, at most 1% FS at typical). The comparison at each corner is the last column of the linearity document.
-
-The transistors run with the configuration's node shunt of 1e12 ohm, which alone lengthened the pulse by 80 ns at tt in a run of the first layout (a copy of the transistor deck with the shunt lifted).
 
 ### Linearity from the model
 
